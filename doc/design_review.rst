@@ -1,0 +1,194 @@
+==================================
+UmpireCells Design Review Findings
+==================================
+
+1. Findings
+===========
+
+The design review of the plan raised eighteen findings against the UmpireCells
+plan before any design work started, and it recorded one written deviation.
+Findings DR-1 to DR-13 concern the plan as first written. DR-14 to DR-18 came
+from a later pass that tried to break the first fixes. Each fix was made in the
+plan, and no requirement was eased.
+
+The findings fall into the severities below.
+
+=========  =====  ==============================
+Severity   Count  Findings
+=========  =====  ==============================
+blocker    1      DR-1
+major      15     DR-2 to DR-11, DR-14 to DR-18
+minor      2      DR-12, DR-13
+=========  =====  ==============================
+
+2. Build Status
+===============
+
+At the time of writing only the first cell, ump_c2_1, is in progress. Its
+layout, its LEF, the sign-off configuration and CI are being built, and its CDL
+is written by one emitter from either the plain path or the Hdl21 path. The
+tests of DR-10 and DR-13 are the only ones that exist so far, and only in part.
+All other tests wait for a later cell or issue, which is named in the status
+column of section 3. Each later issue updates this table as it adds the tests
+of its findings.
+
+3. Findings and Coverage
+========================
+
+The table below gives, for each finding, the failing case, the fix with the
+plan section that holds it, the test or run that covers it, and whether that
+test exists yet.
+
+.. list-table:: Design review findings
+   :header-rows: 1
+   :widths: 6 7 27 25 22 13
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - blocker
+     - From WREQ = RREQ = 1, WACK = 0 and RACK = 1, a half-fired code of a two-node HSC equals a keeper-blocked one. RACK carries about 40 fF of LFSR clock load against about 2 fF on WACK, so WACK wins at ss, RACK is restored high and the pipeline deadlocks.
+     - A third stored node F that both keepers follow. The protocol model moves one signal at a time and reaches 19 states with no disabled transition (plan, sections 2.1 and 2.2).
+     - Protocol-model unit test that flags the two-node equations and passes the three-node ones. hsc_protocol at both corners with 2 fF on one acknowledge and the largest Liberty load on the other, both ways round.
+     - Not built yet, waits for the HSC.
+   * - DR-2
+     - major
+     - A keeper with its feedback cut leaks about 2 pA onto 3 to 5 fF and holds its node for hundreds of microseconds. A protocol bench stepping every few nanoseconds sees correct acknowledges and hsc_protocol_misses stays 0.
+     - Locked row hsc_keeper_restore sets each keeper-held node 40% of VDD off its rail and requires it to return. The keeper fault names this row, and held nodes are labelled in the top cell (plan, sections 7.2 and 7.4).
+     - ``signoff run --only spec,faults`` with the keeper patch. restore_misses is 0 on the clean copy and at least 1 on the patched one, at both corners.
+     - Not built yet, waits for the HSC.
+   * - DR-3
+     - major
+     - Two samples at two corners, with a typical reference for each slow run, add up to 1,624 challenges. At about 4 ns a challenge and 0.2 to 0.6 s/ns this is 20 to 60 CPU-minutes, more than the whole ``signoff run`` slot.
+     - puf_hold simulates the race line and mutex alone, one race a challenge stopped at the decision, with challenges set by ``alter`` in one process. block_run simulates the handshake core and compares by handshake index. Each bench sets ``minutes`` and prints its run time (plan, sections 7.2 and 8).
+     - Each bench timed with ``signoff sim`` under ``taskset -c 0,1`` before its rows leave signoff/pending.
+     - Not built yet, waits for the routed block.
+   * - DR-4
+     - major
+     - About 40 ngspice processes for logic and arcs and about 50 for the specification rows each load the models in about 9 s. A 30-sample race row replayed on one core for the extra-finger fault takes over 6 minutes alone.
+     - Race rows take 20 samples, one short process each. The CI budget is rebuilt from these counts, and .ci/run prints the time of each stage (plan, section 8).
+     - A full ``make test`` under ``taskset -c 0,1`` with stage times.
+     - Not built yet, waits for the race line.
+   * - DR-5
+     - major
+     - With one process a table, 45 tables at two corners come to about 90 model loads (840 s) and 4,400 transients (440 s). That is over 10 minutes on two cores before energy and leakage.
+     - One ngspice process for each cell and corner steps through all its tables with ``alter`` (plan, section 4.2).
+     - ``time make lib`` under ``taskset -c 0,1``, with the arcs check still within 5% or 2 ps.
+     - Not built yet, waits for characterisation of ump_c2_1.
+   * - DR-6
+     - major
+     - li1 pins cannot join by abutment (0.085 um edge keep-out against 0.17 um spacing), so the router draws the inter-stage race nets. A 2 um met1 detour adds about 0.34 fF to a 3.5 fF node and slows one path about 10%, which no cell-level row can see.
+     - Locked rows race_routed_balance_straight and race_routed_balance_crossed on the race line cut from the extracted ident_block, and the row puf_ones (plan, sections 6 and 7.2).
+     - A planted case adding 1 fF to one routed inter-stage race net must fail race_routed_balance_straight.
+     - Not built yet, waits for the race line and the routed block.
+   * - DR-7
+     - major
+     - Races end within a few picoseconds (sigma about 4 ps over 8 stages). With a resolution constant near 30 ps the median race adds about 70 ps to the mutex delay and 6% of races add over 140 ps, so a delay sized from the uncontended arc captures before the grant.
+     - Stage 2 captures through ump_c2_1, the join of its matched delay and the decision of the mutex on G1 or G2 (plan, section 6).
+     - The mutex bench sweeps separations from 10 ps to 0.01 ps at ss and fits tau against a hand estimate of C over gm. The block bench shows no capture before the decision.
+     - Not built yet, waits for the mutex and the routed block.
+   * - DR-8
+     - major
+     - The stage 1 HSC drives 16 flop clock pins and their wire (40 to 50 fF). At ss the clock edge takes about 0.45 ns and the selects settle about 1.0 ns after it, while a delay sized from the LFSR XOR logic covers only 0.3 ns.
+     - A local clock buffer, and a stage 1 datapath through the HSC, clock buffers, flop clock-to-output, LFSR inputs and all race-line selects. Locked row block_select_margin holds the settle-to-launch margin at 0 or more (plan, sections 6 and 7.3).
+     - ``make sta`` reports both paths at ss, and block_select_margin is positive at both corners.
+     - Not built yet, waits for ``make sta`` and the routed block.
+   * - DR-9
+     - major
+     - At tt the run is its own nominal, so both samples show 0 misses and 100%. A fault present at both corners (R2 tied to R1) passes, and sampling at fixed times fails a good block at ss, which runs about 1.9 times slower.
+     - The nominal run is checked against the protocol and LFSR models, samples are taken by handshake index, and locked row block_completions requires 100 handshakes a stage. The benches print race skews and completion times (plan, section 7.2).
+     - A planted case tying R2 to R1 fails the block bench, and clean tt and ss runs match by index.
+     - Not built yet, waits for the routed block.
+   * - DR-10
+     - major
+     - If Hdl21 fails on CI, a plain writer makes the CDL. Any difference of header, instance names, parameter format or order then fails the token-by-token rebuilt check on all cells, and two LEF generators would fail the same way.
+     - One CDL emitter fed by either path, and LEF written by Magic alone (plan, section 4).
+     - Unit test comparing the CDL of both paths token for token. ``make`` then ``signoff run --only rebuilt`` in a copy without the Hdl21 venv, with the build report naming the plain path.
+     - Emitter and unit test exist (tests/test_netlist.py). ``signoff run --only rebuilt`` runs in CI.
+   * - DR-11
+     - major
+     - A four-inverter delay is 119 ps at 1.8 V, 7.8 ns at 0.8 V and 177 ns at 0.6 V. With the period scaled, 100 challenges at 0.7 V span about 75 us, which takes hours at a fixed step.
+     - ``make vmin`` runs outside CI and ungated on the handshake core, with a period and maximum step for each supply step. Its report is committed with its run name (plan, section 7.3).
+     - ``time make vmin`` prints the period and run time of each step.
+     - Not built yet, waits for ``make vmin``.
+   * - DR-12
+     - minor
+     - The routed check fails uses/ump_c2_1 because the block has no place for the C-element, nor for ump_mutex_2, ump_dlya_1 or ump_c2r_1. An AND-type element falls in one gate delay, so it gives half the cover in a matched delay sized for both edges.
+     - ump_c2_1 is the stage 2 join, ump_c2r_1 takes over the ring start-up, other cells sit in a test strip, and ump_dlya_1 stays out of both-edge matched delays (plan, section 6).
+     - ``signoff run --only routed`` passes uses/CELL for each row cell.
+     - Not built yet, waits for the ring and the routed block.
+   * - DR-13
+     - minor
+     - An nfet_01v8 of W = 0.36 um and L = 0.15 um stops ngspice with "could not find a valid modelname", because the model bins start at 0.42 um. Magic extracts such a device under areaid.standardc as sky130_fd_pr__special_nfet_01v8.
+     - The schematic names any nfet narrower than 0.42 um sky130_fd_pr__special_nfet_01v8 (plan, section 3).
+     - Unit test of the emitter for the special nfet name. A cell with a 0.36 um nfet passes LVS and simulates at both corners.
+     - Emitter rule and unit test exist. LVS and simulation wait for the first cell with such a device.
+   * - DR-14
+     - major
+     - With the race launched on the stage 2 firing, stage 1 can fire again at once. At ss the first select then moves about 1.25 ns after launch while the race front leaves stage 8 at 0.95 to 1.45 ns, so the last stages race on the next challenge.
+     - The race line is the datapath from the stage 1 challenge register to the stage 2 response flop. Stage 1 launches after the selects settle, stage 2 fires on the join and captures, and locked row block_select_hold measures decision to next select (plan, section 6).
+     - block_select_hold is 0 or more at both corners, and a planted case feeding stage 1 from the stage 2 firing fails it.
+     - Not built yet, waits for the routed block.
+   * - DR-15
+     - major
+     - With WREQ = 0 and RREQ = 1 the equations reduce to F' = F & !R, so a power-up F = 1 sets R and RACK falls with no write. Six of the eight power-up codes end set when a request is high, and the phantom handshake shifts the comparison by index by one.
+     - The block reset holds all requests low until the supply is stable, and the model checks power-up from all 32 starting states (plan, sections 2.1 and 6).
+     - Protocol-model unit test over the 32 states. block_run started with each HSC forced into each of its 8 codes under reset, at both corners, giving 100 completions with aligned indices.
+     - Not built yet, waits for the HSC and the routed block.
+   * - DR-16
+     - major
+     - With R2 of the mutex tied to R1, all races give the same grant at tt and ss. Completions, misses, response match and hold all pass, and the routed race rows refuse identical samples, which a fault copy does not count as a catch.
+     - Locked rows puf_ones, held at 10 to 90% in each instance, and puf_decision_errors, which holds a response to the arrival order at the last stage where the arrivals are over 5 ps apart (plan, sections 7.2 and 7.4).
+     - A planted case tying R2 to R1 fails puf_decision_errors, and the clean copy passes both samples.
+     - Not built yet, waits for the mutex and the routed block.
+   * - DR-17
+     - major
+     - Signoff applies a statetable once for each input change. A table written from the three-node equations goes from (F W R) = (0 0 0) to (1 0 0) on a firing and predicts WACK = 0 and RACK = 1, while the circuit settles at (0 1 1), so a correct cell fails the logic check.
+     - The statetable gives settled next states of W and R only, since F is 0 in all stable states (plan, section 2.2).
+     - Unit test applying the table once to each of the 16 single-input changes from the 8 stable states against the model, then ``signoff run --only logic,liberty,arcs`` on ump_hsc_1 at both corners.
+     - Not built yet, waits for the HSC.
+   * - DR-18
+     - major
+     - With five or six faults on two cores, each copy gets one core. A replay of block_run (2 samples of about 820 ns) takes 5 to 16 minutes, so the faults stage takes 8 to 18 minutes against 6 budgeted and CI comes to 52 to 65 minutes.
+     - Planted cases are ``[[fault]]`` entries whose ``command`` runs a short bench of 16 to 32 challenges at tt. The faults stage is budgeted at 10 minutes and is measured under ``taskset -c 0,1`` in the issue that adds to it (plan, sections 7.4 and 8).
+     - Stage times printed by .ci/run from a full ``make test`` under ``taskset -c 0,1``.
+     - Not built yet, waits for the routed block and its planted cases.
+
+4. Written Deviation
+====================
+
+ident_block is listed in the sign-off configuration as a cell with
+``row = false``. ``signoff extract`` then gives the block benches the netlist of
+the routed block, and block_run stands in for the logic check. The block is not
+a library cell, and signoff cannot enumerate the inputs and states of a block
+with 16 flops and two handshake loops. Its logic is held instead by block_run
+against the protocol and LFSR models and by the gate-level simulation of the
+LFSR, and the project README lists the deviation with its reason (plan,
+section 6).
+
+The parts that carry the deviation are listed below. None of them is built
+yet, and all of them wait for the routed block.
+
+============================================  =============
+Part                                          Status
+============================================  =============
+ident_block entry with ``row = false``        Not built yet
+block_run against protocol and LFSR models    Not built yet
+Gate-level simulation of the LFSR             Not built yet
+README entry with the reason                  Not built yet
+============================================  =============
+
+5. Second Review Cases
+======================
+
+Three further cases are filed as the issue "Cases from a second review of the
+plan". The first is the all-ones challenge, which can cancel the skew
+of crossed stages. The second is a launch delay checked as rise plus fall
+where a single edge separates the clock from the launch. The third is a
+select-hold row that starts at the decision rather than at the capture. The
+cases are open, and each will be entered in section 3 when the part it
+concerns is built.

@@ -1,0 +1,313 @@
+# ---------------------------------------------------------------
+# compile.py : stick diagram to GDS polygons
+# ---------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import gdstk
+
+from umpirecells import rules
+from umpirecells.rules import rule, layer, snap
+from umpirecells.stick import StickError, read
+
+LINE_WIDTH = {"poly": "poly.1a", "li1": "li.1", "met1": "m1.1"}
+LINE_LAYER = {"poly": "poly", "li1": "li1", "met1": "met1"}
+
+# diffusion beyond an end contact, so licon.5c holds along the row
+END_EXTENSION = rule("licon.1") / 2 + rule("licon.5c")
+
+
+class CompileError(Exception):
+    pass
+
+
+def _box(cell, name, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer(name)[0], datatype=layer(name)[1]))
+
+
+def _merge(cell):
+    # one polygon per connected shape, layer by layer
+    groups = {}
+    for polygon in cell.polygons:
+        groups.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    cell.remove(*cell.polygons)
+    for (number, datatype), polygons in sorted(groups.items()):
+        for merged in gdstk.boolean(polygons, [], "or", layer=number, datatype=datatype):
+            cell.add(merged)
+
+
+def _square(x, y, half):
+    return (x - half, y - half, x + half, y + half)
+
+
+# ---------------------------------------------------------------
+# lines and pads of one plane
+# ---------------------------------------------------------------
+
+def _links(stick, plane, level, column):
+    arms = stick.arms(plane, level, column)
+    order = stick.order
+    row = order.index(level)
+    found = set()
+    if "r" in arms and column + 1 < len(stick.columns) and "l" in stick.arms(plane, level, column + 1):
+        found.add("r")
+    if "l" in arms and column > 0 and "r" in stick.arms(plane, level, column - 1):
+        found.add("l")
+    if "u" in arms and row > 0 and "d" in stick.arms(plane, order[row - 1], column):
+        found.add("u")
+    if "d" in arms and row + 1 < len(order) and "u" in stick.arms(plane, order[row + 1], column):
+        found.add("d")
+    return found
+
+
+def _pad(stick, plane, level, column):
+    # contact pads: the cut grown by the plane's enclosure, with the
+    # one-direction enclosure along the axis the mark asks for
+    x, y = stick.columns[column], stick.levels[level]
+    mark = stick.mark(plane, level, column)
+    cut = rule("licon.1") / 2
+    if plane == "poly" and mark == "o":
+        side, extra, axis = rule("licon.8"), rule("licon.8a"), "v"
+    elif plane == "li1" and mark in "co":
+        side, extra, axis = 0.0, rule("li.5"), "v"
+    elif plane == "li1" and mark == "h":
+        side, extra, axis = 0.0, rule("li.5"), "h"
+    elif plane == "met1" and mark == "m":
+        cut = rule("ct.1") / 2
+        links = _links(stick, plane, level, column)
+        axis = "h" if links & {"l", "r"} else "v"
+        side, extra = rule("m1.4"), rule("m1.5")
+    else:
+        return None
+    grow_x = extra if axis == "h" else side
+    grow_y = extra if axis == "v" else side
+    return (x - cut - grow_x, y - cut - grow_y, x + cut + grow_x, y + cut + grow_y)
+
+
+def _plane_shapes(stick, plane):
+    half = rule(LINE_WIDTH[plane]) / 2
+    shapes = []
+    for level in stick.order:
+        for column, mark in enumerate(stick.planes[plane][level]):
+            if mark == ".":
+                continue
+            x, y = stick.columns[column], stick.levels[level]
+            shapes.append(_square(x, y, half))
+            pad = _pad(stick, plane, level, column)
+            if pad:
+                shapes.append(pad)
+            links = _links(stick, plane, level, column)
+            if "r" in links:
+                x1 = stick.columns[column + 1]
+                low, high = _span(stick, plane, level, (column, column + 1), 1, y, half)
+                shapes.append((x, low, x1, high))
+            if "d" in links:
+                below = stick.order[stick.order.index(level) + 1]
+                y1 = stick.levels[below]
+                shapes.append((x - half, y1, x + half, y))
+    return shapes
+
+
+def _span(stick, plane, level, columns, axis, centre, half):
+    # a sideways poly link touching a contact pad takes the pad's full
+    # height, so no notch is left between the pad and the gate it joins
+    low, high = centre - half, centre + half
+    if plane != "poly":
+        return low, high
+    for column in columns:
+        pad = _pad(stick, plane, level, column)
+        if pad:
+            low, high = min(low, pad[axis]), max(high, pad[axis + 2])
+    return low, high
+
+
+# ---------------------------------------------------------------
+# diffusion
+# ---------------------------------------------------------------
+
+def _diffusion(stick):
+    tiles = []
+    for kind, row in stick.diff.items():
+        columns = stick.columns
+        for index, mark in enumerate(row):
+            if mark == ".":
+                continue
+            band = stick.bands[mark]
+            first = index == 0 or row[index - 1] == "."
+            last = index == len(row) - 1 or row[index + 1] == "."
+            left = columns[index] - END_EXTENSION if first else (columns[index - 1] + columns[index]) / 2
+            right = columns[index] + END_EXTENSION if last else (columns[index] + columns[index + 1]) / 2
+            tiles.append((kind, band, index, (left, band.bottom, right, band.top)))
+    return tiles
+
+
+def _diff_at(tiles, x, y):
+    for kind, band, index, (x0, y0, x1, y1) in tiles:
+        if x0 <= x <= x1 and y0 <= y <= y1:
+            return kind, band, index
+    return None
+
+
+def _where(stick, plane, level, column):
+    number, start = stick.where[plane][level]
+    return f"{stick.path}:{number}:{start + column}"
+
+
+def _check_contacts(stick, tiles):
+    cut = rule("licon.1") / 2
+    for level in stick.order:
+        y = stick.levels[level]
+        for column, mark in enumerate(stick.planes["li1"][level]):
+            x = stick.columns[column]
+            found = _diff_at(tiles, x, y)
+            if mark in "ch":
+                if found is None:
+                    raise CompileError(f"{_where(stick, 'li1', level, column)}: diffusion contact off the diffusion")
+                kind, band, index = found
+                if min(band.top - (y + cut), (y - cut) - band.bottom) < rule("licon.5a") - 1e-9:
+                    raise CompileError(f"{_where(stick, 'li1', level, column)}: contact closer than licon.5a "
+                                       f"to the edge of band {band.mark}")
+            if mark == "o":
+                for kind, band, index, (x0, y0, x1, y1) in tiles:
+                    gap = rule("licon.9") if kind == "p" else rule("licon.14")
+                    if x0 - gap < x < x1 + gap and y0 - gap - cut < y < y1 + gap + cut:
+                        raise CompileError(f"{_where(stick, 'li1', level, column)}: poly contact closer than "
+                                           f"{'licon.9' if kind == 'p' else 'licon.14'} to diffusion")
+
+
+# ---------------------------------------------------------------
+# cell
+# ---------------------------------------------------------------
+
+def build(stick):
+    rules.check_kit(stick.kit)
+    if stick.height != "single":
+        raise CompileError(f"{stick.path}: height {stick.height} is not drawn by this compiler yet")
+    width = snap(stick.sites * rules.SITE_WIDTH_UM)
+    height = rules.SINGLE_HEIGHT
+    cell = gdstk.Cell(stick.cell)
+
+    tiles = _diffusion(stick)
+    _check_contacts(stick, tiles)
+    _check_inside(stick, tiles, width)
+
+    # diffusion and implants
+    for kind, band, index, box in tiles:
+        _box(cell, "diff", *box)
+    over = rules.IMPLANT_OVERHANG
+    _box(cell, "nsdm", 0, -over, width, rules.NSDM_TOP)
+    _box(cell, "psdm", 0, rules.PSDM_BOTTOM, width, height + over)
+    _box(cell, "nwell", -rules.NWELL_OVERHANG, rules.NWELL_BOTTOM,
+         width + rules.NWELL_OVERHANG, height + rules.NWELL_OVERHANG)
+    _box(cell, "hvtp", 0, rules.HVTP_BOTTOM, width, height)
+    _box(cell, "areaid_sc", 0, 0, width, height)
+    _box(cell, "boundary", 0, 0, width, height)
+
+    # poly, li1, met1
+    for plane in ("poly", "li1", "met1"):
+        for box in _plane_shapes(stick, plane):
+            _box(cell, LINE_LAYER[plane], *box)
+
+    # cuts
+    cut = rule("licon.1") / 2
+    npc_levels = set()
+    for level in stick.order:
+        y = stick.levels[level]
+        for column, mark in enumerate(stick.planes["li1"][level]):
+            x = stick.columns[column]
+            if mark in "cho":
+                _box(cell, "licon", *_square(x, y, cut))
+            if mark == "o":
+                npc_levels.add(level)
+        for column, mark in enumerate(stick.planes["met1"][level]):
+            if mark == "m":
+                _box(cell, "mcon", *_square(stick.columns[column], y, rule("ct.1") / 2))
+    grow = cut + rule("licon.15")
+    for level in npc_levels:
+        y = stick.levels[level]
+        _box(cell, "npc", 0, y - grow, width, y + grow)
+
+    _rails(cell, width, height)
+    _pins(cell, stick)
+    _merge(cell)
+    return cell
+
+
+def _check_inside(stick, tiles, width):
+    margin = rule("difftap.3") / 2
+    for kind, band, index, (x0, y0, x1, y1) in tiles:
+        if x0 < margin - 1e-9 or x1 > width - margin + 1e-9:
+            raise CompileError(f"{stick.path}: diffusion of column {index} lies within "
+                               f"{margin} um of the cell side")
+    for plane, spacing in (("poly", "poly.2"), ("li1", "li.3"), ("met1", "m1.2")):
+        margin = rule(spacing) / 2
+        for x0, y0, x1, y1 in _plane_shapes(stick, plane):
+            if x0 < margin - 1e-9 or x1 > width - margin + 1e-9:
+                raise CompileError(f"{stick.path}: {plane} lies within {margin} um of the cell side")
+
+
+def _rails(cell, width, height):
+    for y, net in ((0.0, "VGND"), (height, "VPWR")):
+        _box(cell, "li1", 0, y - rules.RAIL_LI1_HALF, width, y + rules.RAIL_LI1_HALF)
+        _box(cell, "met1", 0, y - rules.RAIL_MET1_HALF, width, y + rules.RAIL_MET1_HALF)
+        _box(cell, "met1_pin", 0, y - rules.RAIL_MET1_HALF, width, y + rules.RAIL_MET1_HALF)
+        x = rules.RAIL_MCON_X0
+        while x < width:
+            _box(cell, "mcon", *_square(x, y, rule("ct.1") / 2))
+            x += rules.RAIL_MCON_PITCH
+        label = layer("met1_lbl")
+        cell.add(gdstk.Label(net, (rules.RAIL_MCON_X0, y), layer=label[0], texttype=label[1]))
+    # body ports, as small pin squares under their labels
+    half = rule("li.1") / 2
+    for net, y, pin, text in (("VPB", height, "nwell_pin", "nwell_lbl"),
+                              ("VNB", 0.0, "pwell_pin", "pwell_lbl")):
+        _box(cell, pin, *_square(rules.RAIL_MCON_X0, y, half))
+        label = layer(text)
+        cell.add(gdstk.Label(net, (rules.RAIL_MCON_X0, y), layer=label[0], texttype=label[1]))
+
+
+def _pins(cell, stick):
+    li_layer, li_type = layer("li1")
+    rectangles = [gdstk.rectangle((snap(a), snap(b)), (snap(c), snap(d)))
+                  for a, b, c, d in _plane_shapes(stick, "li1")]
+    merged = gdstk.boolean(rectangles, [], "or")
+    label_layer, label_type = layer("li1_lbl")
+    # Magic takes a port from the pin rectangle under its label and
+    # follows the li1 from there, so one square at the label is enough
+    half = rule("li.1") / 2
+    for pin in stick.pins:
+        point = (stick.columns[pin.column], stick.levels[pin.level])
+        if not any(polygon.contain(point) for polygon in merged):
+            raise CompileError(f"{stick.path}:{pin.line}: pin {pin.name} has no li1 under it")
+        _box(cell, "li1_pin", *_square(*point, half))
+        cell.add(gdstk.Label(pin.name, point, layer=label_layer, texttype=label_type))
+
+
+def write(stick_path, gds_path):
+    stick = read(stick_path)
+    cell = build(stick)
+    library = gdstk.Library("umpirecells", unit=1e-6, precision=5e-9)
+    library.add(cell)
+    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
+    library.write_gds(gds_path)
+    return stick
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="umpirecells.compile")
+    parser.add_argument("stick")
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+    try:
+        write(args.stick, args.gds)
+    except (StickError, CompileError, KeyError, ValueError) as error:
+        print(f"compile: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

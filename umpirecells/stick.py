@@ -1,0 +1,285 @@
+# ---------------------------------------------------------------
+# stick.py : text stick diagram reader
+# ---------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+
+PLANES = ("poly", "li1", "met1")
+
+MARKS = {
+    "poly": set(".|-+o"),
+    "li1":  set(".|-+cho"),
+    "met1": set(".|-+m"),
+}
+
+ARMS = {
+    "|": "ud",
+    "-": "lr",
+    "+": "udlr",
+    "c": "udlr",
+    "h": "udlr",
+    "o": "udlr",
+    "m": "udlr",
+}
+
+HEIGHTS = ("single", "double")
+
+HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin")
+
+
+class StickError(Exception):
+    pass
+
+
+@dataclass
+class Band:
+    mark: str
+    kind: str
+    bottom: float
+    top: float
+    line: int
+
+
+@dataclass
+class Pin:
+    name: str
+    column: int
+    level: str
+    line: int
+
+
+@dataclass
+class Stick:
+    path: str
+    cell: str = ""
+    kit: str = ""
+    height: str = ""
+    sites: int = 0
+    columns: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)
+    order: list = field(default_factory=list)
+    bands: dict = field(default_factory=dict)
+    diff: dict = field(default_factory=dict)
+    planes: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    where: dict = field(default_factory=dict)
+
+    def mark(self, plane, level, column):
+        return self.planes[plane][level][column]
+
+    def arms(self, plane, level, column):
+        return ARMS.get(self.mark(plane, level, column), "")
+
+
+def _fail(path, line, column, text):
+    raise StickError(f"{path}:{line}:{column}: {text}")
+
+
+def _number(path, line, column, word):
+    try:
+        return float(word)
+    except ValueError:
+        _fail(path, line, column, f"'{word}' is not a number")
+
+
+def _fields(text):
+    # words with the column each starts at (1-based)
+    return [(m.group(0), m.start() + 1) for m in re.finditer(r"\S+", text)]
+
+
+# ---------------------------------------------------------------
+# reader
+# ---------------------------------------------------------------
+
+def read(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise StickError(f"{path}: cannot read stick diagram ({error.strerror})")
+
+    stick = Stick(path=path)
+    plane = None
+
+    for number, raw in enumerate(lines, start=1):
+        text = raw.split("#", 1)[0].rstrip()
+        if not text.strip():
+            continue
+        words = _fields(text)
+        key, key_column = words[0]
+
+        if key == "plane":
+            if len(words) != 2 or words[1][0] not in PLANES:
+                _fail(path, number, key_column, f"plane must be one of {', '.join(PLANES)}")
+            plane = words[1][0]
+            if plane in stick.planes:
+                _fail(path, number, words[1][1], f"plane {plane} given twice")
+            stick.planes[plane] = {}
+            stick.where[plane] = {}
+            continue
+
+        if key in HEADER_KEYS:
+            plane = None
+
+        if plane is not None and key in stick.levels:
+            _read_row(stick, plane, words, number)
+            continue
+
+        if plane is not None:
+            _fail(path, number, key_column, f"'{key}' is not a level of this diagram")
+
+        _read_header(stick, words, number)
+
+    _check(stick)
+    return stick
+
+
+def _read_header(stick, words, number):
+    path = stick.path
+    key, column = words[0]
+    values = words[1:]
+
+    def need(count):
+        if len(values) != count:
+            _fail(path, number, column, f"{key} takes {count} value(s)")
+
+    if key in ("cell", "kit", "height"):
+        need(1)
+        setattr(stick, key, values[0][0])
+        if key == "height" and values[0][0] not in HEIGHTS:
+            _fail(path, number, values[0][1], f"height must be one of {', '.join(HEIGHTS)}")
+    elif key == "sites":
+        need(1)
+        if not values[0][0].isdigit() or int(values[0][0]) < 1:
+            _fail(path, number, values[0][1], "sites must be a positive whole number")
+        stick.sites = int(values[0][0])
+    elif key == "columns":
+        if not values:
+            _fail(path, number, column, "columns needs at least one x position")
+        stick.columns = [_number(path, number, c, w) for w, c in values]
+        for left, right in zip(stick.columns, stick.columns[1:]):
+            if right <= left:
+                _fail(path, number, column, "column positions must rise left to right")
+    elif key == "level":
+        need(2)
+        name = values[0][0]
+        if name in stick.levels:
+            _fail(path, number, values[0][1], f"level {name} given twice")
+        y = _number(path, number, values[1][1], values[1][0])
+        if stick.order and y >= stick.levels[stick.order[-1]]:
+            _fail(path, number, values[1][1], "levels must be listed top to bottom")
+        stick.levels[name] = y
+        stick.order.append(name)
+    elif key == "band":
+        need(4)
+        mark = values[0][0]
+        if len(mark) != 1 or mark in ".":
+            _fail(path, number, values[0][1], "a band mark is one character other than '.'")
+        kind = values[1][0]
+        if kind not in ("n", "p"):
+            _fail(path, number, values[1][1], "band kind must be n or p")
+        bottom = _number(path, number, values[2][1], values[2][0])
+        top = _number(path, number, values[3][1], values[3][0])
+        if top <= bottom:
+            _fail(path, number, values[3][1], "band top must lie above its bottom")
+        stick.bands[mark] = Band(mark, kind, bottom, top, number)
+    elif key == "diff":
+        need(2)
+        kind = values[0][0]
+        if kind not in ("n", "p"):
+            _fail(path, number, values[0][1], "diff row must be n or p")
+        row, start = values[1]
+        if len(row) != len(stick.columns):
+            _fail(path, number, start, f"diff row has {len(row)} columns, the diagram has {len(stick.columns)}")
+        for index, char in enumerate(row):
+            if char == ".":
+                continue
+            if char not in stick.bands:
+                _fail(path, number, start + index, f"'{char}' is not a band")
+            if stick.bands[char].kind != kind:
+                _fail(path, number, start + index, f"band {char} is not a {kind} band")
+        stick.diff[kind] = row
+    elif key == "pin":
+        need(3)
+        name, level = values[0][0], values[2][0]
+        if not values[1][0].isdigit():
+            _fail(path, number, values[1][1], "pin column must be a whole number")
+        index = int(values[1][0])
+        if index >= len(stick.columns):
+            _fail(path, number, values[1][1], f"pin column {index} is past the last column")
+        if level not in stick.levels:
+            _fail(path, number, values[2][1], f"pin level {level} is not a level")
+        stick.pins.append(Pin(name, index, level, number))
+    else:
+        _fail(path, number, column, f"unknown keyword '{key}'")
+
+
+def _read_row(stick, plane, words, number):
+    path = stick.path
+    level, column = words[0]
+    if len(words) != 2:
+        _fail(path, number, column, "a plane row is a level name and one run of marks")
+    if level in stick.planes[plane]:
+        _fail(path, number, column, f"level {level} given twice in plane {plane}")
+    row, start = words[1]
+    if len(row) != len(stick.columns):
+        _fail(path, number, start, f"row has {len(row)} columns, the diagram has {len(stick.columns)}")
+    for index, char in enumerate(row):
+        if char not in MARKS[plane]:
+            _fail(path, number, start + index, f"'{char}' is not a {plane} mark")
+    stick.planes[plane][level] = row
+    stick.where[plane][level] = (number, start)
+
+
+# ---------------------------------------------------------------
+# consistency
+# ---------------------------------------------------------------
+
+def _check(stick):
+    path = stick.path
+    for key in ("cell", "kit", "height"):
+        if not getattr(stick, key):
+            raise StickError(f"{path}: no {key} given")
+    if not stick.sites:
+        raise StickError(f"{path}: no sites given")
+    if not stick.columns:
+        raise StickError(f"{path}: no columns given")
+    if not stick.levels:
+        raise StickError(f"{path}: no levels given")
+    for plane in PLANES:
+        if plane not in stick.planes:
+            raise StickError(f"{path}: plane {plane} is missing")
+        missing = [name for name in stick.order if name not in stick.planes[plane]]
+        if missing:
+            raise StickError(f"{path}: plane {plane} has no row for level {missing[0]}")
+    for kind in ("n", "p"):
+        if kind not in stick.diff:
+            raise StickError(f"{path}: no {kind} diff row")
+
+    # poly contacts pair up across poly and li1
+    for level in stick.order:
+        poly_row = stick.planes["poly"][level]
+        li_row = stick.planes["li1"][level]
+        for index in range(len(stick.columns)):
+            in_poly = poly_row[index] == "o"
+            in_li = li_row[index] == "o"
+            if in_poly != in_li:
+                number, start = stick.where["li1" if in_li else "poly"][level]
+                _fail(path, number, start + index, "a poly contact 'o' must stand in both poly and li1")
+
+    # every mcon sits on li1
+    for level in stick.order:
+        met_row = stick.planes["met1"][level]
+        li_row = stick.planes["li1"][level]
+        for index, char in enumerate(met_row):
+            if char == "m" and li_row[index] == ".":
+                number, start = stick.where["met1"][level]
+                _fail(path, number, start + index, "an mcon 'm' needs li1 under it")
+
+    names = [pin.name for pin in stick.pins]
+    for pin in stick.pins:
+        if stick.planes["li1"][pin.level][pin.column] == ".":
+            _fail(path, pin.line, 1, f"pin {pin.name} is not on li1")
+        if names.count(pin.name) > 1:
+            _fail(path, pin.line, 1, f"pin {pin.name} given twice")
