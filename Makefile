@@ -2,7 +2,9 @@
 # Makefile : UmpireCells views, checks and sign-off
 # ---------------------------------------------------------------
 
-PYTHON  ?= python3
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CELLS   := ump_c2_1
 CONFIG  := signoff/umpirecells.toml
 
@@ -19,11 +21,16 @@ PACKAGE := $(wildcard umpirecells/*.py)
 all: gds cdl lef
 
 # ---------------------------------------------------------------
-# Hdl21 venv (the plain path stands in if it cannot be built)
+# Python venvs (the plain netlist path stands in without Hdl21)
 # ---------------------------------------------------------------
 
-venv:
-	bash tools/venv-hdl21.sh
+$(PYTHON): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+venv: $(PYTHON)
+	PYTHON=$(BASE_PYTHON) bash tools/venv-hdl21.sh
 
 # ---------------------------------------------------------------
 # views
@@ -33,13 +40,13 @@ gds: $(GDS)
 cdl: $(CDL)
 lef: $(LEF)
 
-$(BUILD)/gds/%.gds: cells/%/%.stick $(PACKAGE)
+$(BUILD)/gds/%.gds: cells/%/%.stick $(PACKAGE) | $(PYTHON)
 	$(PYTHON) -m umpirecells.compile $< $@
 
 $(BUILD)/cdl/%.cdl: cells/%/circuit.py cells/%/schematic.py $(PACKAGE) | venv
 	$(PYTHON) -m umpirecells.netlist $* --out $@ --path auto
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%/circuit.py $(PACKAGE)
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%/circuit.py $(PACKAGE) | $(PYTHON)
 	$(PYTHON) -m umpirecells.lef $* --gds $< --out $@
 
 # copy rebuilt views over the committed ones
@@ -51,9 +58,13 @@ views: all
 # tests and sign-off
 # ---------------------------------------------------------------
 
-test: all unit signoff pending
+test:
+	@bash tools/timed.sh views $(MAKE) --no-print-directory all
+	@bash tools/timed.sh "unit tests" $(MAKE) --no-print-directory unit
+	@bash tools/timed.sh signoff $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
 
-unit:
+unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
