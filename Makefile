@@ -40,7 +40,8 @@ gds: $(GDS)
 cdl: $(CDL)
 lef: $(LEF)
 
-$(BUILD)/gds/%.gds: cells/%/%.stick $(PACKAGE) | $(PYTHON)
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.stick $(PACKAGE) | $(PYTHON)
 	$(PYTHON) -m umpirecells.compile $< $@
 
 $(BUILD)/cdl/%.cdl: cells/%/circuit.py cells/%/schematic.py $(PACKAGE) | venv

@@ -144,16 +144,25 @@ def _diffusion(stick):
     return tiles
 
 
-def _diff_at(tiles, x, y):
-    for kind, band, index, (x0, y0, x1, y1) in tiles:
-        if x0 <= x <= x1 and y0 <= y <= y1:
-            return kind, band, index
-    return None
-
-
 def _where(stick, plane, level, column):
     number, start = stick.where[plane][level]
     return f"{stick.path}:{number}:{start + column}"
+
+
+def _run_at(tiles, x, y):
+    # the stretch of diffusion through (x, y), tiles of one kind joined
+    spans = sorted((x0, x1, kind, band) for kind, band, index, (x0, y0, x1, y1) in tiles if y0 <= y <= y1)
+    for x0, x1, kind, band in spans:
+        if x0 <= x <= x1:
+            left, right = x0, x1
+            for other0, other1, other_kind, _ in spans:
+                if other_kind == kind and other0 <= right + 1e-9 and other1 > right:
+                    right = other1
+            for other0, other1, other_kind, _ in reversed(spans):
+                if other_kind == kind and other1 >= left - 1e-9 and other0 < left:
+                    left = other0
+            return kind, band, left, right
+    return None
 
 
 def _check_contacts(stick, tiles):
@@ -162,18 +171,19 @@ def _check_contacts(stick, tiles):
         y = stick.levels[level]
         for column, mark in enumerate(stick.planes["li1"][level]):
             x = stick.columns[column]
-            found = _diff_at(tiles, x, y)
             if mark in "ch":
+                found = _run_at(tiles, x, y)
                 if found is None:
                     raise CompileError(f"{_where(stick, 'li1', level, column)}: diffusion contact off the diffusion")
-                kind, band, index = found
-                if min(band.top - (y + cut), (y - cut) - band.bottom) < rule("licon.5a") - 1e-9:
+                kind, band, left, right = found
+                enclosure = min(band.top - (y + cut), (y - cut) - band.bottom, (x - cut) - left, right - (x + cut))
+                if enclosure < rule("licon.5a") - 1e-9:
                     raise CompileError(f"{_where(stick, 'li1', level, column)}: contact closer than licon.5a "
                                        f"to the edge of band {band.mark}")
             if mark == "o":
                 for kind, band, index, (x0, y0, x1, y1) in tiles:
-                    gap = rule("licon.9") if kind == "p" else rule("licon.14")
-                    if x0 - gap < x < x1 + gap and y0 - gap - cut < y < y1 + gap + cut:
+                    gap = (rule("licon.9") if kind == "p" else rule("licon.14")) + cut - 1e-9
+                    if x0 - gap < x < x1 + gap and y0 - gap < y < y1 + gap:
                         raise CompileError(f"{_where(stick, 'li1', level, column)}: poly contact closer than "
                                            f"{'licon.9' if kind == 'p' else 'licon.14'} to diffusion")
 
@@ -183,7 +193,11 @@ def _check_contacts(stick, tiles):
 # ---------------------------------------------------------------
 
 def build(stick):
-    rules.check_kit(stick.kit)
+    try:
+        rules.check_kit(stick.kit)
+    except ValueError as error:
+        number, start = stick.where["kit"]
+        raise CompileError(f"{stick.path}:{number}:{start}: {error}") from None
     if stick.height != "single":
         raise CompileError(f"{stick.path}: height {stick.height} is not drawn by this compiler yet")
     width = snap(stick.sites * rules.SITE_WIDTH_UM)

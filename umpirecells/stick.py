@@ -147,6 +147,7 @@ def _read_header(stick, words, number):
     if key in ("cell", "kit", "height"):
         need(1)
         setattr(stick, key, values[0][0])
+        stick.where[key] = (number, values[0][1])
         if key == "height" and values[0][0] not in HEIGHTS:
             _fail(path, number, values[0][1], f"height must be one of {', '.join(HEIGHTS)}")
     elif key == "sites":
