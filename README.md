@@ -21,7 +21,7 @@ The specification limits in signoff/umpirecells.limits.toml are locked, and sign
 
 ## 3. Cells
 
-The cells drawn so far are listed below with their area from `signoff run` (run make-signoff@3cdbcdd, summary in doc/runs/). A C-element built from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to one input, which takes 10.01 um2 and an outside wire.
+The cells drawn so far are listed below with their area from `signoff run` (run signoff@d9702c8, summary in doc/runs/). A C-element built from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to one input, which takes 10.01 um2 and an outside wire.
 
 | Cell     | Function                   | Height | Sites | Area (um2) | Kit equivalent (um2) |
 |----------|----------------------------|--------|-------|------------|----------------------|
