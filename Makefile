@@ -13,12 +13,17 @@ GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 CDL     := $(CELLS:%=$(BUILD)/cdl/%.cdl)
 LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-PACKAGE := $(wildcard umpirecells/*.py)
+CORNERS   := tt_025C_1v80 ss_100C_1v60
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+RESULTS   := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/%/$(corner)/result.json))
+LIBS      := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/umpirecells__$(corner).lib)
 
-.PHONY: all venv gds cdl lef views test unit signoff pending clean
+DRAWING := umpirecells/rules.py umpirecells/stick.py umpirecells/compile.py
+
+.PHONY: all venv gds cdl lef lib views test unit signoff pending clean
 .DELETE_ON_ERROR:
 
-all: gds cdl lef
+all: gds cdl lef lib verilog datasheet
 
 # ---------------------------------------------------------------
 # Python venvs (the plain netlist path stands in without Hdl21)
@@ -41,19 +46,47 @@ cdl: $(CDL)
 lef: $(LEF)
 
 .SECONDEXPANSION:
-$(BUILD)/gds/%.gds: cells/$$*/$$*.stick $(PACKAGE) | $(PYTHON)
+$(BUILD)/gds/%.gds: cells/$$*/$$*.stick $(DRAWING) | $(PYTHON)
 	$(PYTHON) -m umpirecells.compile $< $@
 
-$(BUILD)/cdl/%.cdl: cells/%/circuit.py cells/%/schematic.py $(PACKAGE) | venv
+$(BUILD)/cdl/%.cdl: cells/%/circuit.py cells/%/schematic.py umpirecells/netlist.py | venv
 	$(PYTHON) -m umpirecells.netlist $* --out $@ --path auto
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%/circuit.py $(PACKAGE) | $(PYTHON)
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%/circuit.py umpirecells/lef.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.lef $* --gds $< --out $@
+
+# ---------------------------------------------------------------
+# Liberty
+# ---------------------------------------------------------------
+
+lib: $(LIBS)
+
+$(EXTRACTED) &: $(GDS) $(CDL)
+	signoff extract $(CONFIG) $(CELLS)
+
+# Both corners of a cell run side by side, one ngspice thread each.
+$(patsubst %,$(BUILD)/char/\%/%/result.json,$(CORNERS)): $(BUILD)/extracted/%.spice cells/%/function.py \
+		umpirecells/characterise.py | $(PYTHON)
+	@pids=""; \
+	for corner in $(CORNERS); do \
+		echo "$(PYTHON) -m umpirecells.characterise $* --corner $$corner"; \
+		$(PYTHON) -m umpirecells.characterise $* --corner $$corner --netlist $< \
+			--out $(BUILD)/char/$*/$$corner/result.json & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+$(LIBS): $(RESULTS) $(GDS) umpirecells/liberty.py | $(PYTHON)
+	$(PYTHON) -m umpirecells.liberty --corner $(notdir $(@D)) --out $@ \
+		$(CELLS:%=$(BUILD)/char/%/$(notdir $(@D))/result.json)
 
 # copy rebuilt views over the committed ones
 views: all
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	mkdir -p doc/cells
+	cp $(DATASHEETS) $(PICTURES) doc/cells/
 
 # ---------------------------------------------------------------
 # tests and sign-off
@@ -76,4 +109,45 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "  none"
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/cdl $(BUILD)/lef $(BUILD)/lef-work $(BUILD)/report $(BUILD)/signoff
+	rm -rf $(BUILD)/gds $(BUILD)/cdl $(BUILD)/lef $(BUILD)/lef-work $(BUILD)/report $(BUILD)/signoff \
+		$(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/doc
+
+# ---------------------------------------------------------------
+# Verilog models and the kit comparison
+# ---------------------------------------------------------------
+
+TYPICAL := $(BUILD)/lib/tt_025C_1v80/umpirecells__tt_025C_1v80.lib
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+
+.PHONY: verilog
+
+verilog: $(VERILOG)
+
+$(BUILD)/verilog/%.v: $(TYPICAL) umpirecells/verilog.py | $(PYTHON)
+	$(PYTHON) -m umpirecells.verilog $* --lib $(TYPICAL) --out $@
+
+# ---------------------------------------------------------------
+# datasheets
+# ---------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+RUN        ?= datasheet@$(shell git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)
+COMPARE    := $(BUILD)/signoff/umpirecells.sim.kit_compare/spec/values.csv
+DATASHEETS := $(CELLS:%=$(BUILD)/doc/cells/%.md)
+PICTURES   := $(CELLS:%=$(BUILD)/doc/cells/%.png)
+
+.PHONY: datasheet
+
+datasheet: $(DATASHEETS) $(PICTURES)
+
+# ump_c2_1 against maj3_1 with its output fed back, both extracted
+$(COMPARE): $(LIBS) benches/kit_compare.sp $(CONFIG)
+	signoff sim $(CONFIG) kit_compare
+
+$(BUILD)/doc/cells/%.png: $(BUILD)/gds/%.gds umpirecells/render.py
+	PYTHONPATH=. $(KLAYOUT_PYTHON) -m umpirecells.render $< $@
+
+$(BUILD)/doc/cells/%.md: $(LIBS) $(COMPARE) $(BUILD)/lef/%.lef cells/%/description.md cells/%/function.py \
+		umpirecells/datasheet.py | $(PYTHON)
+	$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
+		--lef $(BUILD)/lef/$*.lef --picture $*.png --out $@

@@ -185,10 +185,43 @@ README entry with the reason                  Not built yet
 5. Second Review Cases
 ======================
 
-Three further cases are filed as the issue "Cases from a second review of the
-plan". The first is the all-ones challenge, which can cancel the skew
-of crossed stages. The second is a launch delay checked as rise plus fall
-where a single edge separates the clock from the launch. The third is a
-select-hold row that starts at the decision rather than at the capture. The
-cases are open, and each will be entered in section 3 when the part it
-concerns is built.
+Three further cases were filed against the plan as the issue "Cases from a
+second review of the plan". Each was worked by reasoning on the plan, and each
+holds for it. None could be simulated yet, because the race line, the launch
+delay and the challenge hold belong to parts that are not built. The rule that
+each case calls for is written into the description of its part
+(cells/ump_pufsw_1/description.md and block/description.md), and its rows and
+planted case come with that part.
+
+.. list-table:: Second review cases
+   :header-rows: 1
+   :widths: 5 30 35 15
+
+   * - Case
+     - Failing case
+     - Rule carried to the part
+     - Status
+   * - SR-1
+     - A crossed stage passes on its own skew c less the skew it receives, so
+       eight crossed stages give c, 0, c, 0 and end near zero. The all-ones
+       challenge of race_balance_crossed cannot see c, while every challenge
+       with an odd number of ones is biased by it.
+     - The cell and routed race lines are also held to sigma/mean of 1 or
+       more with only the last stage crossed.
+     - Not built yet, waits for the race line.
+   * - SR-2
+     - One edge of stage 1's delay chain separates the LFSR clock from the
+       launch. A chain of 500 ps rise and 500 ps fall passes a rise-plus-fall
+       check against a 900 ps clock-to-select path, yet launches 400 ps early.
+     - The launch delay is sized and checked on its launching edge alone.
+       The two-edge sum is used only where both edges lie between launch and
+       capture.
+     - Not built yet, waits for make sta and the block.
+   * - SR-3
+     - block_select_hold starts at the mutex decision, which comes before
+       stage 2 fires, so it is positive by construction. A select change
+       between the decision and the capture can still flip the response.
+     - A gated figure from the response flop's capturing edge plus its hold
+       time to the first select change, which also catches the planted case
+       that feeds stage 1 from stage 2's firing.
+     - Not built yet, waits for the block.

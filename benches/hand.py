@@ -1,0 +1,235 @@
+# ---------------------------------------------------------------
+# hand.py : hand estimate of ump_c2_1 delay and energy
+# ---------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.spice import SpiceError, run
+from umpirecells import verilog
+
+DECK      = ROOT / "benches" / "hand_op.sp"
+EXTRACTED = ROOT / "build" / "extracted" / "ump_c2_1.spice"
+FOLDER    = ROOT / "build" / "hand"
+TYPICAL   = ROOT / "build" / "lib" / "tt_025C_1v80" / "umpirecells__tt_025C_1v80.lib"
+CELL      = "ump_c2_1"
+VDD       = 1.8
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+# The table point has the middle slew and the next load up from the
+# middle, where the rise and fall tables are 30% apart; at the middle
+# load they are within 1% and a swapped edge could not show.
+POINT = (0.1223, 0.0233)
+
+# drain areas of the operating-point devices (um2), as in hand_op.sp
+OP_AREA = {"n": 0.174, "p": 0.1856}
+
+# stages of each output edge for an A edge with B enabling:
+# node, polarity that drives it, devices in series
+STAGES = {
+    "rise": [("yb", "n", 2), ("Y", "p", 1)],
+    "fall": [("yb", "p", 2), ("Y", "n", 1)],
+}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class HandError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------
+# extracted netlist
+# ---------------------------------------------------------------
+
+def value(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip(), re.I)
+    if not match:
+        raise HandError(f"{where}: cannot read value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def read_netlist(path=EXTRACTED, cell=CELL):
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"no {path}, run make and signoff extract signoff/umpirecells.toml {cell}")
+
+    capacitors, devices, inside, closed = [], [], False, False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path.name}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if head == ".ends":
+            closed = closed or inside
+            inside = False
+            continue
+        if not inside:
+            continue
+
+        if head.startswith("c"):
+            if len(words) != 4:
+                raise HandError(f"{where}: capacitor line {line.strip()!r} is not C NODE NODE VALUE")
+            capacitors.append((words[1], words[2], value(words[3], where)))
+        elif head.startswith("x"):
+            if len(words) < 6:
+                raise HandError(f"{where}: device line {line.strip()!r} is too short")
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            model  = words[5]
+            if model not in (NFET, PFET):
+                raise HandError(f"{where}: model {model} is not {NFET} or {PFET}")
+            devices.append({
+                "drain":  words[1],
+                "gate":   words[2],
+                "source": words[3],
+                "type":   "n" if model == NFET else "p",
+                "ad":     value(params.get("ad", "0"), where),
+                "as":     value(params.get("as", "0"), where),
+            })
+        else:
+            raise HandError(f"{where}: cannot read {line.strip()!r}")
+
+    if not closed:
+        raise HandError(f"{path}: no subcircuit {cell}")
+    if not devices:
+        raise HandError(f"{path}: {cell} has no devices")
+    return capacitors, devices
+
+
+def wiring(capacitors, node):
+    touching = [farads for first, second, farads in capacitors if node in (first, second)]
+    if not touching:
+        raise HandError(f"no wiring capacitance on {node}")
+    return sum(touching)
+
+
+# ---------------------------------------------------------------
+# kit devices
+# ---------------------------------------------------------------
+
+def operating_point(folder=FOLDER):
+    names   = ["id_n", "id_p", "qg_n", "qg_p", "vgs_n", "vgs_p", "cj_n", "cj_p"]
+    figures = run(DECK, folder, names)
+    for name in names:
+        if figures[name] <= 0:
+            raise HandError(f"operating point: {name} = {figures[name]} is not positive")
+    return {
+        "current":  {"n": figures["id_n"], "p": figures["id_p"]},
+        "gate":     {kind: figures[f"qg_{kind}"] / figures[f"vgs_{kind}"] for kind in "np"},
+        "junction": {kind: figures[f"cj_{kind}"] for kind in "np"},
+    }
+
+
+# ---------------------------------------------------------------
+# estimate
+# ---------------------------------------------------------------
+
+def node_capacitance(node, capacitors, devices, devices_op):
+    # Gate charge over Vgs and the junction at full reverse bias stand in
+    # for their averages over the swing; junctions scale by drain area.
+    total = wiring(capacitors, node)
+    for device in devices:
+        kind = device["type"]
+        if device["gate"] == node:
+            total += devices_op["gate"][kind]
+        for side, area in (("drain", "ad"), ("source", "as")):
+            if device[side] == node:
+                total += devices_op["junction"][kind] * device[area] / OP_AREA[kind]
+    return total
+
+
+def estimate(load_pf, devices_op, netlist=EXTRACTED, vdd=VDD):
+    """Delay (ns) of both A edges and the energy (pJ) of a Y rise plus fall."""
+    capacitors, devices = read_netlist(netlist)
+    load    = load_pf * 1e-12
+    nodes   = {node: node_capacitance(node, capacitors, devices, devices_op) for node in ("yb", "Y")}
+    nodes["Y"] += load
+
+    # t = sum over stages of C * (V / 2) / I, with I split by the series count
+    delays = {}
+    for edge, stages in STAGES.items():
+        delays[edge] = sum(nodes[node] * (vdd / 2) / (devices_op["current"][kind] / series)
+                           for node, kind, series in stages) * 1e9
+
+    # each node inside the cell is charged once and emptied once per
+    # rise and fall; the load's C * V^2 is not the cell's own
+    energy = (nodes["yb"] + nodes["Y"] - load) * vdd ** 2 * 1e12
+
+    return {
+        "c_yb_fF":    nodes["yb"] * 1e15,
+        "c_y_fF":     nodes["Y"] * 1e15,
+        "rise_ns":    delays["rise"],
+        "fall_ns":    delays["fall"],
+        "energy_pJ":  energy,
+    }
+
+
+def in_band(ratio, band):
+    low, high = band
+    return low <= ratio <= high
+
+
+# ---------------------------------------------------------------
+# against the Liberty
+# ---------------------------------------------------------------
+
+def liberty_point(lib, at=POINT):
+    library = verilog.read_liberty(lib)
+    energy  = verilog.energy_scale(library)
+
+    def single(found, what):
+        if len(found) != 1:
+            raise HandError(f"{Path(lib).name}: {len(found)} tables of {what} at {at}, not one")
+        return found[0][0]
+
+    # A edges with B enabling
+    figures = {
+        "cell_rise_ns": single(verilog.arc_value(library, CELL, "Y", "A", "cell_rise", "B", at), "cell_rise"),
+        "cell_fall_ns": single(verilog.arc_value(library, CELL, "Y", "A", "cell_fall", "!B", at), "cell_fall"),
+    }
+    power = [single(verilog.lookup(library, CELL, "Y", "A", kind, "internal_power", at=at), kind) * energy
+             for kind in ("rise_power", "fall_power")]
+    figures["energy_pJ"] = sum(power)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.hand",
+                                     description="Hand estimate of ump_c2_1 against its typical Liberty.")
+    parser.add_argument("--lib", type=Path, default=TYPICAL)
+    args = parser.parse_args(argv)
+
+    try:
+        liberty  = liberty_point(args.lib)
+        devices  = operating_point()
+        guess    = estimate(POINT[1], devices)
+    except (HandError, SpiceError, verilog.VerilogError) as error:
+        print(f"hand: {error}", file=sys.stderr)
+        return 1
+
+    print(f"point: {POINT[0]} ns, {POINT[1] * 1000:g} fF; C(yb) {guess['c_yb_fF']:.2f} fF, C(Y) {guess['c_y_fF']:.2f} fF")
+    print(f"Idsat n {devices['current']['n'] * 1e6:.1f} uA, p {devices['current']['p'] * 1e6:.1f} uA")
+    rows = [
+        ("A->Y rise (ps)",       guess["rise_ns"] * 1e3,   liberty["cell_rise_ns"] * 1e3),
+        ("A->Y fall (ps)",       guess["fall_ns"] * 1e3,   liberty["cell_fall_ns"] * 1e3),
+        ("Y rise + fall (fJ)",   guess["energy_pJ"] * 1e3, liberty["energy_pJ"] * 1e3),
+    ]
+    print(f"{'':<22}{'hand':>10}{'Liberty':>10}{'ratio':>8}")
+    for label, hand, table in rows:
+        print(f"{label:<22}{hand:>10.1f}{table:>10.1f}{hand / table:>8.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

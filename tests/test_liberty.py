@@ -1,0 +1,133 @@
+# ---------------------------------------------------------------
+# test_liberty.py : Liberty writer on good and broken results
+# ---------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "result"
+
+sys.path.insert(0, str(ROOT))
+from umpirecells import liberty
+from umpirecells.liberty import LibertyError
+
+
+@pytest.fixture
+def gds(tmp_path):
+    library = gdstk.Library()
+    cell = library.new_cell("ump_c2_1")
+    cell.add(gdstk.rectangle((0, 0), (3.22, 2.72), layer=236, datatype=0))
+    cell.add(gdstk.rectangle((0.5, 0.5), (1.0, 1.0), layer=66, datatype=20))
+    path = tmp_path / "ump_c2_1.gds"
+    library.write_gds(str(path))
+    return str(tmp_path / "{cell}.gds")
+
+
+def written(tmp_path, gds, case="good", corner="tt_025C_1v80"):
+    out = tmp_path / "lib" / f"umpirecells__{corner}.lib"
+    liberty.write([CASES / f"{case}.json"], corner, out, gds)
+    return out.read_text()
+
+
+# ---------------------------------------------------------------
+# good result
+# ---------------------------------------------------------------
+
+def test_header_and_cell(tmp_path, gds):
+    text = written(tmp_path, gds)
+    lines = [line.strip() for line in text.splitlines()]
+
+    assert lines[1] == "library (umpirecells__tt_025C_1v80) {"
+    for line in ['time_unit : "1ns";', 'leakage_power_unit : "1nW";', "capacitive_load_unit (1, pf);",
+                 "nom_voltage : 1.8000000000;", "nom_temperature : 25.0000000000;",
+                 "default_operating_conditions : tt_025C_1v80;", "slew_derate_from_library : 1.0000000000;",
+                 "voltage_map (VPB, 1.8000000000);", "voltage_map (VNB, 0.0000000000);",
+                 "area : 8.7584000000;", "pg_type : nwell;",
+                 'statetable ("A B", "IQ") {',
+                 'table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";',
+                 'state_function : "IQ";', "max_capacitance : 0.0500000000;",
+                 'when : "!A&B&Y";', "cell_leakage_power : 0.0032666667;"]:
+        assert line in lines, line
+
+
+def test_arc_groups_name_their_side_state(tmp_path, gds):
+    text = written(tmp_path, gds)
+    group = text[text.index('related_pin : "A";\n                timing_sense'):]
+    group = group[:group.index("rise_transition")]
+
+    assert 'when : "B";' in group
+    assert "sdf_cond : \"B == 1'b1\";" in group
+    assert "timing_sense : positive_unate;" in group
+    assert "cell_rise (delay_2x3)" in group
+    assert '"0.1300000000, 0.4300000000, 0.7300000000", \\' in group
+    assert "cell_fall" not in group
+
+
+def test_rebuild_gives_the_same_text(tmp_path, gds):
+    first = written(tmp_path, gds)
+    second = written(tmp_path, gds)
+
+    assert first == second
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not on PATH")
+def test_opensta_reads_without_warning(tmp_path, gds):
+    written(tmp_path, gds)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {tmp_path / 'lib' / 'umpirecells__tt_025C_1v80.lib'}\n"
+                      "puts \"CELLS [llength [get_lib_cells */*]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+
+    assert "CELLS 1" in run.stdout
+    assert "Warning" not in run.stdout + run.stderr
+    assert "Error" not in run.stdout + run.stderr
+
+
+# ---------------------------------------------------------------
+# broken results
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("past_loads",       "A->Y rise delay: row 0 has 4 values for 3 loads"),
+    ("past_slews",       "A->Y fall slew: 3 rows for 2 slews"),
+    ("past_input_power", "pin B fall_power: 3 rows for 2 slews"),
+    ("garbled_value",    "B->Y rise energy: row 1 is 'fast', not a number"),
+    ("garbled_row",      "B->Y fall delay: row 0 has no values for 3 loads"),
+    ("truncated",        "truncated.json: not a result file"),
+])
+def test_broken_result_stops(tmp_path, gds, case, message):
+    with pytest.raises(LibertyError) as error:
+        written(tmp_path, gds, case)
+    assert message in str(error.value)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_other_corner_stops(tmp_path, gds):
+    with pytest.raises(LibertyError) as error:
+        written(tmp_path, gds, corner="ss_100C_1v60")
+    assert "characterised at tt_025C_1v80, not ss_100C_1v60" in str(error.value)
+
+
+def test_missing_layout_stops(tmp_path):
+    with pytest.raises(LibertyError) as error:
+        written(tmp_path, str(tmp_path / "none" / "{cell}.gds"))
+    assert "ump_c2_1: no layout" in str(error.value)
+
+
+def test_command_line_fails_on_a_broken_result(tmp_path, gds):
+    out = tmp_path / "umpirecells__tt_025C_1v80.lib"
+    run = subprocess.run(
+        [sys.executable, "-m", "umpirecells.liberty", "--corner", "tt_025C_1v80", "--out", str(out),
+         "--gds", gds, str(CASES / "past_loads.json")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+    assert run.returncode == 1
+    assert "row 0 has 4 values for 3 loads" in run.stderr
+    assert not out.exists()
