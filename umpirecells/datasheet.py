@@ -182,7 +182,7 @@ def page(cell, run, libraries, values, size, picture, root=ROOT):
 
     return f"""{heading}
 
-{opening} Every figure on this page comes from run {run}, which characterised the extracted layout with ngspice (summary in doc/runs/{run}.md).
+{opening} Every figure on this page was made by run {run} from the Liberty files of the extracted layout and the bench kit_compare (summary in doc/runs/{run}.md).
 
 ## 1. Function
 
