@@ -20,7 +20,7 @@ LIBS      := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/umpirecells__$(c
 
 DRAWING := umpirecells/rules.py umpirecells/stick.py umpirecells/compile.py
 
-.PHONY: all venv gds cdl lef lib views test unit signoff pending clean
+.PHONY: all venv gds cdl lef lib views publish test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: gds cdl lef lib verilog datasheet
@@ -85,6 +85,10 @@ views: all
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+
+# datasheets into doc/cells, each naming this run, summary in doc/runs
+publish:
+	bash tools/run-summary.sh datasheet
 	mkdir -p doc/cells
 	cp $(DATASHEETS) $(PICTURES) doc/cells/
 

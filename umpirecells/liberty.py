@@ -269,9 +269,12 @@ def header(text, corner, supplies, templates):
     # templates
     written = set()
     for (slews, loads), (delay, energy, inputs) in templates.items():
-        for kind, name in (("lu_table_template", delay), ("power_lut_template", energy)):
+        # power tables index the input slew as input_transition_time, which
+        # OpenSTA needs to read them at all
+        for kind, name, slew in (("lu_table_template", delay, "input_net_transition"),
+                                 ("power_lut_template", energy, "input_transition_time")):
             text.open(f"{kind} ({name})")
-            text.attribute("variable_1", "input_net_transition")
+            text.attribute("variable_1", slew)
             text.attribute("variable_2", "total_output_net_capacitance")
             text.values("index_1", slews)
             text.values("index_2", loads)

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 SLEW = "input_net_transition"
+POWER_SLEW = "input_transition_time"
 LOAD = "total_output_net_capacitance"
 
 TIME_SCALE = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1, "1ns": 1.0}
@@ -224,6 +225,8 @@ def table(library, group, where):
         index    = group.complex.get(f"index_{number}") or template.complex.get(f"index_{number}")
         if variable is None:
             continue
+        # power tables give the same input slew as input_transition_time
+        variable = SLEW if variable == POWER_SLEW else variable
         if variable not in (SLEW, LOAD):
             raise VerilogError(f"{where}: variable_{number} {variable} is not {SLEW} or {LOAD}")
         if not index:

@@ -39,7 +39,7 @@ library (umpirecells__tt_025C_1v80) {
         index_2 ("0.0005, 0.0013, 0.0034, 0.0089, 0.0233, 0.0608, 0.1586");
     }
     power_lut_template (energy_7x7) {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.0100, 0.0230, 0.0531, 0.1223, 0.2820, 0.6502, 1.5000");
         index_2 ("0.0005, 0.0013, 0.0034, 0.0089, 0.0233, 0.0608, 0.1586");

@@ -11,7 +11,7 @@ The library is built and tested on a machine with the SKY130 PDK in $PDK_ROOT (s
 | `make`      | every view of every cell in build/ (GDS, CDL, LEF, Liberty at both corners, Verilog) and the datasheets, with the Python venvs it needs |
 | `make test` | `make`, the unit tests, `signoff run signoff/umpirecells.toml` on the whole library, then the open items of signoff/pending |
 
-`make views` copies the rebuilt views over the committed ones in cdl/, lef/, lib/ and verilog/, which sign-off holds equal to the rebuilt views, and the datasheets into doc/cells/. Liberty comes from ngspice runs on the netlist that `signoff extract` writes, one process a cell and corner. The CDL comes from the Hdl21 module when the venv build/venv-hdl21 can be built, and from the plain description otherwise. build/report/netlist.txt names the path that wrote each file, and both paths give the same text.
+`make views` copies the rebuilt views over the committed ones in cdl/, lef/, lib/ and verilog/, which sign-off holds equal to the rebuilt views. `make publish` rebuilds the datasheets, copies them into doc/cells/ and keeps the run's summary in doc/runs/, so that every figure in a datasheet names the run that made it. Liberty comes from ngspice runs on the netlist that `signoff extract` writes, one process a cell and corner. The CDL comes from the Hdl21 module when the venv build/venv-hdl21 can be built, and from the plain description otherwise. build/report/netlist.txt names the path that wrote each file, and both paths give the same text.
 
 ## 2. Sign-off
 
