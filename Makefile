@@ -23,7 +23,7 @@ DRAWING := umpirecells/rules.py umpirecells/stick.py umpirecells/compile.py
 .PHONY: all venv gds cdl lef lib views publish test unit signoff pending clean
 .DELETE_ON_ERROR:
 
-all: gds cdl lef lib verilog datasheet
+all: gds cdl lef lib verilog datasheet block
 
 # ---------------------------------------------------------------
 # Python venvs (the plain netlist path stands in without Hdl21)
@@ -79,6 +79,33 @@ $(LIBS): $(RESULTS) $(GDS) umpirecells/liberty.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.liberty --corner $(notdir $(@D)) --out $@ \
 		$(CELLS:%=$(BUILD)/char/%/$(notdir $(@D))/result.json)
 
+# ---------------------------------------------------------------
+# routed block
+# ---------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+BLOCK     := $(BUILD)/block
+RESULTS_DIR := $(BLOCK)/flow/results/sky130hd/ident_block/base
+BLOCK_SOURCES := $(wildcard block/rtl/*.v) block/ident_block.sdc block/floorplan.tcl block/config.mk
+
+.PHONY: block
+
+block: $(BLOCK)/6_final.odb
+
+# The flow reads the committed LEF and Liberty, which sign-off holds
+# equal to the rebuilt ones, and the GDS as now drawn.
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) lef/ump_c2_1.lef lib/umpirecells__tt_025C_1v80.lib | $(PYTHON)
+	rm -rf $(BLOCK)/flow
+	mkdir -p $(BLOCK)/flow
+	cd $(BLOCK)/flow && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_DIR=$(CURDIR)/block ROOT_DIR=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/$(BLOCK)/flow NUM_CORES=$(NUM_CORES) > flow.log 2>&1 \
+		|| { tail -n 40 flow.log; exit 1; }
+	cp $(RESULTS_DIR)/6_final.gds $(RESULTS_DIR)/6_final.v $(RESULTS_DIR)/6_final.def $(RESULTS_DIR)/6_final.sdc $(BLOCK)/
+	cp $(RESULTS_DIR)/6_final.odb $@
+	$(PYTHON) tools/block-figures.py $(BLOCK)/flow/logs/sky130hd/ident_block/base
+
 # copy rebuilt views over the committed ones
 views: all
 	cp $(CDL) cdl/
@@ -114,7 +141,7 @@ pending:
 
 clean:
 	rm -rf $(BUILD)/gds $(BUILD)/cdl $(BUILD)/lef $(BUILD)/lef-work $(BUILD)/report $(BUILD)/signoff \
-		$(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/doc
+		$(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/doc $(BUILD)/block
 
 # ---------------------------------------------------------------
 # Verilog models and the kit comparison
@@ -155,3 +182,13 @@ $(BUILD)/doc/cells/%.md: $(LIBS) $(COMPARE) $(BUILD)/lef/%.lef cells/%/descripti
 		umpirecells/datasheet.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
 		--lef $(BUILD)/lef/$*.lef --picture $*.png --out $@
+
+# ---------------------------------------------------------------
+# gate-level simulation of the routed block
+# ---------------------------------------------------------------
+
+.PHONY: gatesim
+
+# build/block/6_final.v in Icarus with the kit models, against lfsr.py and the RTL
+gatesim: block | $(PYTHON)
+	$(PYTHON) -m pytest -q tests/test_block_gatesim.py

@@ -24,13 +24,12 @@ minor      2      DR-12, DR-13
 2. Build Status
 ===============
 
-At the time of writing only the first cell, ump_c2_1, is in progress. Its
-layout, its LEF, the sign-off configuration and CI are being built, and its CDL
-is written by one emitter from either the plain path or the Hdl21 path. The
-tests of DR-10 and DR-13 are the only ones that exist so far, and only in part.
-All other tests wait for a later cell or issue, which is named in the status
-column of section 3. Each later issue updates this table as it adds the tests
-of its findings.
+The first cell, ump_c2_1, is drawn, characterised at both corners and placed
+in the first routed block, which runs its challenge register from a clock port.
+The tests of DR-5, DR-10, DR-12 and DR-13 exist, the last three in part. All
+other tests wait for a later cell or issue, which is named in the status column
+of section 3. Each later issue updates this table as it adds the tests of its
+findings.
 
 3. Findings and Coverage
 ========================
@@ -120,7 +119,7 @@ test exists yet.
      - The routed check fails uses/ump_c2_1 because the block has no place for the C-element, nor for ump_mutex_2, ump_dlya_1 or ump_c2r_1. An AND-type element falls in one gate delay, so it gives half the cover in a matched delay sized for both edges.
      - ump_c2_1 is the stage 2 join, ump_c2r_1 takes over the ring start-up, other cells sit in a test strip, and ump_dlya_1 stays out of both-edge matched delays (plan, section 6).
      - ``signoff run --only routed`` passes uses/CELL for each row cell.
-     - Not built yet, waits for the ring and the routed block.
+     - In part. The first routed block places ump_c2_1 in its test strip, and the routed check passes for it. The join in stage 2 and the other cells wait for their issues.
    * - DR-13
      - minor
      - An nfet_01v8 of W = 0.36 um and L = 0.15 um stops ngspice with "could not find a valid modelname", because the model bins start at 0.42 um. Magic extracts such a device under areaid.standardc as sky130_fd_pr__special_nfet_01v8.

@@ -22,7 +22,7 @@ seconds=$(( $(date +%s) - start ))
     echo "Exit status ${status} after ${seconds} s on $(nproc) cores."
     echo
     echo '```'
-    grep -E '^(PASS|FAIL|OPEN|N/A|ERROR|figures:|SIGNOFF|stage )' "$log" || tail -n 20 "$log"
+    grep -E '^(PASS|FAIL|OPEN|N/A|ERROR|figures:|block figures:|SIGNOFF|stage )' "$log" || tail -n 20 "$log"
     echo '```'
 } >"doc/runs/${name}.md"
 echo "run-summary: doc/runs/${name}.md"

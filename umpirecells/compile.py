@@ -303,7 +303,8 @@ def _pins(cell, stick):
 def write(stick_path, gds_path):
     stick = read(stick_path)
     cell = build(stick)
-    library = gdstk.Library("umpirecells", unit=1e-6, precision=5e-9)
+    # 1 nm database unit, as the kit's GDS, so the flow merges both at one scale
+    library = gdstk.Library("umpirecells", unit=1e-6, precision=1e-9)
     library.add(cell)
     os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
     library.write_gds(gds_path)

@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------
+# floorplan.tcl : strip nets left as drawn after the floorplan
+# ---------------------------------------------------------------
+
+# the strip's nets keep their cells' own drive, unbuffered
+foreach name {strip_c2_y challenge[3] challenge[9]} {
+    set nets [get_nets $name]
+    if {[llength $nets] == 0} {
+        error "floorplan: no net $name in the synthesised block"
+    }
+    set_dont_touch $nets
+}

@@ -1,0 +1,455 @@
+# ---------------------------------------------------------------
+# test_block_gatesim.py : routed ident_block against lfsr.py
+# ---------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "block" / "6_final.v"
+RTL     = ROOT / "block" / "rtl"
+C2      = ROOT / "verilog" / "ump_c2_1.v"
+BENCH   = ROOT / "tests" / "cases" / "block" / "ident_block_tb.v"
+
+sys.path.insert(0, str(ROOT))
+from umpirecells import lfsr
+
+CYCLES   = 1000
+KNOWN_BY = 4        # strip_c2 known from this cycle on
+HANG     = 600      # seconds; guards a stuck simulator, the run is bounded by CYCLES
+
+ROW       = re.compile(r"cycle (\d+) challenge ([0-9a-f]{4}) strip_c2 ([01x])")
+DONE      = re.compile(r"done (\d+)")
+INSTANCE  = re.compile(r"^(\s*)(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+POWER_PIN = re.compile(r"\.(VPWR|VGND|VPB|VNB)\s*\(\s*(\\\S+|[^)\s]+)\s*\)")
+Q_PIN     = re.compile(r"\.Q\s*\(\s*(\\\S+|[^)\s]+)\s*\)")
+
+POWER    = ".VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR)"
+PHYSICAL = [
+    "sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_0",
+    "sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1",
+    "sky130_ef_sc_hd__decap_12      FILLER_0",
+    "sky130_fd_sc_hd__decap_4       FILLER_1",
+    "sky130_fd_sc_hd__fill_1        FILLER_2",
+    "sky130_fd_sc_hd__fill_2        FILLER_3",
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------
+# sources
+# ---------------------------------------------------------------
+
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, the kit's cell models are needed")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    files  = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"no kit model {path}")
+    return files
+
+
+def ident(net):
+    # an escaped name runs to the next blank, so it keeps one
+    return net + " " if net.startswith("\\") else net
+
+
+def cells(text):
+    for match in INSTANCE.finditer(text):
+        if match[2] not in ("module", "primitive"):
+            yield match
+
+
+def powered_c_element(work):
+    core, count = re.subn(r"\bmodule ump_c2_1\b", "module ump_c2_1_core", C2.read_text())
+    if count != 1:
+        raise BenchError(f"{C2.name}: no single module ump_c2_1 to wrap")
+    wrapper = "\n".join([
+        "`default_nettype none",
+        "module ump_c2_1 (Y, A, B, VPWR, VGND, VPB, VNB);",
+        "    output Y;",
+        "    input  A, B, VPWR, VGND, VPB, VNB;",
+        "    wire   y;",
+        "    ump_c2_1_core core (.Y(y), .A(A), .B(B));",
+        "    assign Y = (VPWR === 1'b1 && VGND === 1'b0 && VPB === 1'b1 && VNB === 1'b0) ? y : 1'bx;",
+        "endmodule",
+        "`default_nettype wire",
+        "",
+    ])
+    path = work / "ump_c2_1_pp.v"
+    path.write_text(core + "\n" + wrapper)
+    return path
+
+
+def netlist_build(netlist, work):
+    if not netlist.is_file():
+        raise BenchError(f"no {netlist}, run make block")
+    text    = netlist.read_text()
+    defines = ["FUNCTIONAL", "UNIT_DELAY=#1"]
+    c2      = C2
+
+    # power pins, when the flow wrote them
+    # The kit models take them under USE_POWER_PINS; the library's model has
+    # none, so a powered C-element gets a wrapper that passes x when unpowered.
+    if POWER_PIN.search(text):
+        defines.append("USE_POWER_PINS")
+        if re.search(r"^\s*(input|inout)\s+VPWR\s*;", text, re.M):
+            defines.append("BLOCK_POWER_PORTS")
+        if any(match[2] == "ump_c2_1" and POWER_PIN.search(match[4]) for match in cells(text)):
+            c2 = powered_c_element(work)
+
+    return [netlist, c2, *kit()], defines
+
+
+def rtl_build():
+    sources = sorted(RTL.glob("*.v"))
+    if not sources:
+        raise BenchError(f"no RTL in {RTL}")
+    return [*sources, C2], []
+
+
+# ---------------------------------------------------------------
+# simulation
+# ---------------------------------------------------------------
+
+def run(command):
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=HANG)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{command[0]} still running after {HANG} s")
+
+
+def simulate(sources, defines, work, cycles=CYCLES):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    for source in [BENCH, *sources]:
+        if not Path(source).is_file():
+            raise BenchError(f"no {source}")
+
+    binary  = work / "ident_block_tb.vvp"
+    command = ["iverilog", "-g2012", "-s", "ident_block_tb", "-o", str(binary),
+               *[f"-D{define}" for define in defines], str(BENCH), *map(str, sources)]
+    build   = run(command)
+    if build.returncode != 0 or build.stderr.strip():
+        raise BenchError(f"iverilog failed ({build.returncode}):\n{build.stderr}")
+
+    result = run(["vvp", "-n", str(binary), f"+cycles={cycles}"])
+    if result.returncode != 0 or result.stderr.strip():
+        raise BenchError(f"vvp failed ({result.returncode}):\n{result.stderr}{result.stdout[-2000:]}")
+    return result.stdout
+
+
+# ---------------------------------------------------------------
+# transcript and model
+# ---------------------------------------------------------------
+
+def parse(text, cycles=CYCLES):
+    rows, finished = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        row  = ROW.fullmatch(line)
+        done = DONE.fullmatch(line)
+        if row and finished is None:
+            if int(row[1]) != len(rows):
+                raise BenchError(f"line {number}: cycle {row[1]} where {len(rows)} was due")
+            rows.append((int(row[2], 16), None if row[3] == "x" else int(row[3])))
+        elif done and finished is None:
+            finished = int(done[1])
+        else:
+            raise BenchError(f"line {number} unparsed: {line!r}")
+
+    if finished is None:
+        raise BenchError(f"no done line after {len(rows)} rows, the bench stopped early")
+    if finished != cycles or len(rows) != cycles + 1:
+        raise BenchError(f"{len(rows)} rows and done {finished}, {cycles + 1} rows and done {cycles} expected")
+    return rows
+
+
+def first_known(seed, count=64):
+    return next((n for n, cycle in enumerate(lfsr.outputs(seed, count)) if cycle.strip_c2 is not None), None)
+
+
+def compare(rows, seed=lfsr.RESET):
+    problems = []
+    known    = first_known(seed)
+    if known is None or known > KNOWN_BY:
+        problems.append(f"seed {seed:04x}: strip_c2 unknown to the model past cycle {KNOWN_BY}")
+
+    model = list(lfsr.outputs(seed, len(rows)))
+    for n, ((challenge, strip), expected) in enumerate(zip(rows, model)):
+        if challenge != expected.challenge:
+            problems.append(f"cycle {n}: challenge {challenge:04x}, model {expected.challenge:04x}")
+        if expected.strip_c2 is not None and strip != expected.strip_c2:
+            shown = "x" if strip is None else strip
+            problems.append(f"cycle {n}: strip_c2 {shown}, model {expected.strip_c2}")
+    return problems
+
+
+def transcript(seed, cycles):
+    lines = [f"cycle {n} challenge {cycle.challenge:04x} strip_c2 {'x' if cycle.strip_c2 is None else cycle.strip_c2}"
+             for n, cycle in enumerate(lfsr.outputs(seed, cycles + 1))]
+    return "\n".join(lines + [f"done {cycles}"]) + "\n"
+
+
+def summary(problems, limit=10):
+    extra = len(problems) - limit
+    return "\n".join(problems[:limit] + ([f"... {extra} more"] if extra > 0 else []))
+
+
+# ---------------------------------------------------------------
+# netlist copies
+# ---------------------------------------------------------------
+
+def invert_flop(text, part="u_lfsr.state"):
+    for match in cells(text):
+        name, pins = match[3], match[4]
+        if not (match[2].startswith("sky130_fd_sc_hd__df") and part in name):
+            continue
+        q = Q_PIN.search(pins)
+        if q is None:
+            raise BenchError(f"{name}: no Q pin to invert")
+        wiring   = [".A(broken_q)", f".Y({ident(q[1])})"]
+        wiring  += [f".{pin}({ident(net)})" for pin, net in POWER_PIN.findall(pins)]
+        flop     = match[0].replace(q[0], ".Q(broken_q)")
+        inverter = f"\n sky130_fd_sc_hd__inv_1 broken_inv ({', '.join(wiring)});"
+        return text[:match.start()] + "\n wire broken_q;" + flop + inverter + text[match.end():], name
+    raise BenchError(f"no flop named {part} in the netlist")
+
+
+def before_end(text, extra):
+    if "endmodule" not in text:
+        raise BenchError("no endmodule in the netlist")
+    head, tail = text.rsplit("endmodule", 1)
+    return head + extra + "endmodule" + tail
+
+
+def with_physical_cells(text, powered=True):
+    if not powered:
+        return before_end(text, "".join(f" {cell} ();\n" for cell in PHYSICAL))
+
+    def add_power(match):
+        if match[2] in ("module", "primitive"):
+            return match[0]
+        pins = match[4].strip()
+        return f"{match[1]}{match[2]} {match[3]} ({pins},\n    {POWER});" if pins else match[0]
+
+    text, count = re.subn(r"module ident_block\s*\((.*?)\);",
+                          r"module ident_block (VPWR,\n    VGND,\n    \1);\n inout VPWR;\n inout VGND;",
+                          INSTANCE.sub(add_power, text), count=1, flags=re.S)
+    if count != 1:
+        raise BenchError("no module ident_block header")
+    return before_end(text, "".join(f" {cell} ({POWER});\n" for cell in PHYSICAL))
+
+
+# ---------------------------------------------------------------
+# runs shared by the tests
+# ---------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def rtl_rows(tmp_path_factory):
+    return parse(simulate(*rtl_build(), tmp_path_factory.mktemp("rtl")))
+
+
+@pytest.fixture(scope="module")
+def netlist_rows(tmp_path_factory):
+    work = tmp_path_factory.mktemp("netlist")
+    return parse(simulate(*netlist_build(NETLIST, work), work))
+
+
+# ---------------------------------------------------------------
+# RTL and routed netlist
+# ---------------------------------------------------------------
+
+def test_rtl_matches_model(rtl_rows):
+    problems = compare(rtl_rows)
+    assert not problems, "block/rtl differs from lfsr.py:\n" + summary(problems)
+
+
+def test_netlist_matches_model(netlist_rows, rtl_rows):
+    problems = compare(netlist_rows)
+    if compare(rtl_rows):
+        cause = "the RTL fails as well, see test_rtl_matches_model"
+    else:
+        cause = "the RTL matches the model, so the flow changed the logic"
+    assert not problems, f"{NETLIST.name} differs from lfsr.py, {cause}:\n" + summary(problems)
+
+
+def test_netlist_matches_rtl(netlist_rows, rtl_rows):
+    differ = [f"cycle {n}: netlist {gate}, RTL {rtl}" for n, (gate, rtl) in enumerate(zip(netlist_rows, rtl_rows))
+              if gate != rtl]
+    assert not differ, summary(differ)
+
+
+def test_strip_known_early(netlist_rows):
+    unknown = [n for n, (_, strip) in enumerate(netlist_rows) if strip is None and n >= KNOWN_BY]
+    assert not unknown, f"strip_c2 x at cycles {unknown[:10]}"
+
+
+# ---------------------------------------------------------------
+# broken and reshaped netlists
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("powered", [False, True], ids=["as_routed", "power_pins"])
+def test_inverted_flop_fails(tmp_path, powered):
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}, run make block")
+    text = NETLIST.read_text()
+    if powered:
+        text = with_physical_cells(text)
+    text, name = invert_flop(text)
+    broken     = tmp_path / "6_final.v"
+    broken.write_text(text)
+
+    rows     = parse(simulate(*netlist_build(broken, tmp_path), tmp_path))
+    problems = compare(rows)
+    assert any("challenge" in problem for problem in problems), f"{name} inverted, yet the netlist matched"
+
+
+@pytest.mark.parametrize("powered", [True, False], ids=["power_pins", "no_power_pins"])
+def test_physical_cells(tmp_path, powered):
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}, run make block")
+    changed = tmp_path / "6_final.v"
+    changed.write_text(with_physical_cells(NETLIST.read_text(), powered))
+
+    sources, defines = netlist_build(changed, tmp_path)
+    assert ("USE_POWER_PINS" in defines) == powered
+    assert ("BLOCK_POWER_PORTS" in defines) == powered
+    assert (sources[1].name == "ump_c2_1_pp.v") == powered
+
+    problems = compare(parse(simulate(sources, defines, tmp_path)))
+    assert not problems, summary(problems)
+
+
+def test_unpowered_c_element_fails(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}, run make block")
+    text  = with_physical_cells(NETLIST.read_text())
+    strip = [match for match in cells(text) if match[2] == "ump_c2_1"]
+    assert len(strip) == 1 and ".VPWR(VPWR)" in strip[0][0]
+    cut   = tmp_path / "6_final.v"
+    cut.write_text(text[:strip[0].start()] + strip[0][0].replace(".VPWR(VPWR)", ".VPWR(VGND)") + text[strip[0].end():])
+
+    problems = compare(parse(simulate(*netlist_build(cut, tmp_path), tmp_path)))
+    assert any("strip_c2 x" in problem for problem in problems)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="no .*6_final.v"):
+        netlist_build(tmp_path / "6_final.v", tmp_path)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}, run make block")
+    text = NETLIST.read_text()
+    cut  = tmp_path / "6_final.v"
+    cut.write_text(text[:len(text) // 2])
+    with pytest.raises(BenchError, match="iverilog failed"):
+        simulate(*netlist_build(cut, tmp_path), tmp_path)
+
+
+def test_unknown_cell_fails(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}, run make block")
+    changed = tmp_path / "6_final.v"
+    changed.write_text(NETLIST.read_text().replace("ump_c2_1 ", "ump_c2_9 ", 1))
+    with pytest.raises(BenchError, match="iverilog failed"):
+        simulate(*netlist_build(changed, tmp_path), tmp_path)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BenchError, match="no kit model"):
+        kit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BenchError, match="PDK_ROOT is not set"):
+        kit()
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="iverilog is not on PATH"):
+        simulate(*rtl_build(), tmp_path)
+
+
+def test_bench_error_fails(tmp_path):
+    with pytest.raises(BenchError, match="vvp failed"):
+        simulate(*rtl_build(), tmp_path, cycles=0)
+
+
+# ---------------------------------------------------------------
+# transcript parser
+# ---------------------------------------------------------------
+
+GOOD = transcript(lfsr.RESET, CYCLES)
+
+
+def garble(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def test_good_transcript():
+    assert compare(parse(GOOD)) == []
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GOOD.replace("done 1000\n", ""),
+    garble(GOOD, "cycle 1000 ", "cycle 999 "),
+    GOOD.replace("\ncycle 1000 challenge", "\ncycle 1001 challenge"),
+    GOOD.replace("done 1000", "cycle 1001 challenge 0000 strip_c2 0\ndone 1001"),
+    GOOD.replace("done 1000", "cycle 1001 challenge 0000 strip_c2 0\ndone 1000"),
+    GOOD.replace("done 1000", "done 999"),
+    GOOD + "cycle 1001 challenge 0000 strip_c2 0\n",
+    GOOD + "done 1000\n",
+    GOOD + "ident_block_tb.v:60: $finish called at 10025000 (1ps)\n",
+    garble(GOOD, "challenge ace1", "challenge acx1"),
+    garble(GOOD, "challenge ace1", "challenge ACE1"),
+    garble(GOOD, "challenge ace1", "challenge ace"),
+    garble(GOOD, "strip_c2 0\n", "strip_c2 z\n"),
+    garble(GOOD, "strip_c2 0\n", "strip_c2 0 \n"),
+    "\n".join(GOOD.splitlines()[:CYCLES // 2]) + "\n",
+    "\n".join(line for n, line in enumerate(GOOD.splitlines()) if n != 500) + "\n",
+], ids=["empty", "no_done", "repeat", "skip", "row_past_limit", "extra_row", "done_short",
+        "row_after_done", "second_done", "finish_message", "x_challenge", "upper_case", "short_challenge",
+        "z_strip", "trailing_blank", "truncated", "missing_row"])
+def test_garbled_transcript_fails(text):
+    with pytest.raises(BenchError):
+        parse(text)
+
+
+# ---------------------------------------------------------------
+# comparison limits
+# ---------------------------------------------------------------
+
+def test_challenge_mismatch_found():
+    rows      = parse(GOOD)
+    rows[700] = (rows[700][0] ^ 0x0008, rows[700][1])
+    assert compare(rows) == [f"cycle 700: challenge {rows[700][0]:04x}, model {rows[700][0] ^ 0x0008:04x}"]
+
+
+def test_strip_mismatch_found():
+    rows      = parse(GOOD)
+    rows[300] = (rows[300][0], 1 - rows[300][1])
+    rows[301] = (rows[301][0], None)
+    assert len(compare(rows)) == 2
+
+
+@pytest.mark.parametrize("known, passes", [(KNOWN_BY, True), (KNOWN_BY + 1, False)])
+def test_known_by_limit(known, passes):
+    seed = next((seed for seed in range(1, lfsr.MASK + 1) if first_known(seed) == known), None)
+    assert seed is not None, f"no seed with strip_c2 first known at cycle {known}"
+    assert (compare(parse(transcript(seed, 20), 20), seed) == []) == passes
