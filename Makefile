@@ -124,7 +124,8 @@ publish:
 # ---------------------------------------------------------------
 
 test:
-	@bash tools/timed.sh views $(MAKE) --no-print-directory all
+	@bash tools/timed.sh views $(MAKE) --no-print-directory gds cdl lef lib verilog datasheet
+	@bash tools/timed.sh block $(MAKE) --no-print-directory block
 	@bash tools/timed.sh "unit tests" $(MAKE) --no-print-directory unit
 	@bash tools/timed.sh signoff $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
