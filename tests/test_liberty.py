@@ -131,3 +131,25 @@ def test_command_line_fails_on_a_broken_result(tmp_path, gds):
     assert run.returncode == 1
     assert "row 0 has 4 values for 3 loads" in run.stderr
     assert not out.exists()
+
+
+# ---------------------------------------------------------------
+# input energy by side state
+# ---------------------------------------------------------------
+
+def test_input_energy_by_side_state(tmp_path, gds):
+    text = written(tmp_path, gds, "input_sides")
+    pin = text[text.index("pin (B) {"):text.index("pin (Y) {")]
+
+    assert pin.count("internal_power ()") == 2
+    assert 'when : "!A&!Y";' in pin and 'when : "A&Y";' in pin
+    assert pin.index('when : "!A&!Y";') < pin.index('"0.0005000000, 0.0006000000"') < pin.index('when : "A&Y";')
+
+
+@pytest.mark.parametrize("case, message", [
+    ("side_names",      "state names B, IQ"),
+    ("past_side_power", "rise_power"),
+])
+def test_broken_side_stops(tmp_path, gds, case, message):
+    with pytest.raises(LibertyError, match=message):
+        written(tmp_path, gds, case)

@@ -774,6 +774,22 @@ def reduce(behaviour, corner, trials, values, where):
                 raise CharacteriseError(f"{where}: {pin} {word} draws no charge from its source")
             entry[f"{word}_capacitance"] = mean(farads) * 1e12
         entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+
+        # The same energies again for each side state in which the pin both
+        # rises and falls quietly, so that a rise is paired with its own fall.
+        quiet = [trial for trial in trials if trial.kind == "quiet" and trial.pin == pin]
+        sides = {}
+        for trial in quiet:
+            side = tuple((name, level) for name, level in zip(behaviour.names, trial.before) if name != pin)
+            sides.setdefault(side, {}).setdefault(trial.edge, []).append(trial)
+        entry["sides"] = []
+        for side, edges in sorted(sides.items()):
+            if set(edges) != {0, 1}:
+                continue
+            entry["sides"].append({"state": dict(side), **{
+                f"{word}_power": [mean([figures[trial.key]["energy"] for trial in edges[edge] if trial.point == (i,)]) * 1e12
+                                  for i in range(rows)]
+                for edge, word in ((1, "rise"), (0, "fall"))}})
         pins[pin] = entry
 
     states = [{"state": entry["state"], "power": entry["power"] * 1e9} for entry in leak]

@@ -135,6 +135,13 @@ def load_result(path, corner):
                 raise LibertyError(f"{where} pin {pin}: {key} is not positive")
         for key in ("rise_power", "fall_power"):
             entry[key] = table(field(entry, key, list, f"{where} pin {pin}"), slews, None, f"{where} pin {pin} {key}")
+        for number, side in enumerate(entry.get("sides", [])):
+            name = f"{where} pin {pin} side {number}"
+            state = field(side, "state", dict, name)
+            if sorted(state) != sorted(name for name in function["inputs"] + function["states"] if name != pin):
+                raise LibertyError(f"{name}: state names {', '.join(sorted(state))}")
+            for key in ("rise_power", "fall_power"):
+                side[key] = table(field(side, key, list, name), slews, None, f"{name} {key}")
 
     for number, entry in enumerate(field(result, "leakage", list, where)):
         state = field(entry, "state", dict, f"{where} leakage {number}")
@@ -302,8 +309,9 @@ def state_words(function):
 
 
 def leakage_when(state, function):
+    # a whole state, or a side state that leaves out the switching pin
     words, terms = state_words(function), []
-    for name in function["inputs"] + function["states"]:
+    for name in [name for name in function["inputs"] + function["states"] if name in state]:
         shown, inverted = words.get(name, (name, False))
         level = state[name] ^ inverted
         terms.append(shown if level else f"!{shown}")
@@ -361,10 +369,13 @@ def cell_group(text, result, area, templates):
         text.attribute("related_ground_pin", ground)
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             text.attribute(key, fixed(entry[key]))
-        text.open("internal_power ()")
-        text.lookup("rise_power", inputs, entry["rise_power"], slews)
-        text.lookup("fall_power", inputs, entry["fall_power"], slews)
-        text.close()
+        for side in entry.get("sides") or [None]:
+            text.open("internal_power ()")
+            if side:
+                text.attribute("when", f'"{leakage_when(side["state"], function)}"')
+            text.lookup("rise_power", inputs, (side or entry)["rise_power"], slews)
+            text.lookup("fall_power", inputs, (side or entry)["fall_power"], slews)
+            text.close()
         text.close()
 
     # outputs
