@@ -153,3 +153,31 @@ def test_input_energy_by_side_state(tmp_path, gds):
 def test_broken_side_stops(tmp_path, gds, case, message):
     with pytest.raises(LibertyError, match=message):
         written(tmp_path, gds, case)
+
+
+# ---------------------------------------------------------------
+# output load limit
+# ---------------------------------------------------------------
+
+LOADS = [0.001, 0.01, 0.1]
+
+
+def arc(edge, *rows):
+    return {"related": "A", "edge": edge, "slew": [list(row) for row in rows]}
+
+
+@pytest.mark.parametrize("arcs, expected", [
+    ([arc("rise", (0.1, 0.5, 2.5))],                          0.055),
+    ([arc("rise", (0.1, 0.5, 2.5)), arc("fall", (0.1, 1.5, 3.0))], 0.01),
+    ([arc("fall", (0.1, 1.5, 3.0)), arc("rise", (0.1, 0.5, 2.5))], 0.01),
+    ([arc("rise", (0.1, 0.5, 1.4))],                          0.1),
+    ([arc("rise", (0.1, 0.5, 1.4), (0.2, 0.6, 1.6))],         0.1 - 0.09 * 0.1 / 1.0),
+    ([arc("rise", (1.5, 2.0, 3.0))],                          0.001),
+])
+def test_max_load_keeps_the_slowest_edge(arcs, expected):
+    assert liberty.max_load(arcs, LOADS, 1.5, "case") == pytest.approx(expected)
+
+
+def test_max_load_refuses_a_slow_start():
+    with pytest.raises(LibertyError, match="past 1.5 ns at the lightest load"):
+        liberty.max_load([arc("rise", (1.51, 2.0, 3.0))], LOADS, 1.5, "case")

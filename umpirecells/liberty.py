@@ -35,6 +35,10 @@ UNITS = [
     ("pulling_resistance_unit", '"1kohm"'),
 ]
 
+# the kit's default_max_transition (ns); an output's max_capacitance
+# keeps its slowest edge within it
+MAX_TRANSITION = 1.5
+
 POWER_KINDS = ("primary_power", "nwell")
 BIAS_OF     = {"primary_power": "nwell", "primary_ground": "pwell"}
 
@@ -265,6 +269,7 @@ def header(text, corner, supplies, templates):
     # thresholds
     for key, value in THRESHOLDS:
         text.attribute(key, fixed(value))
+    text.attribute("default_max_transition", fixed(MAX_TRANSITION))
     text.line()
 
     # supplies
@@ -316,6 +321,24 @@ def leakage_when(state, function):
         level = state[name] ^ inverted
         terms.append(shown if level else f"!{shown}")
     return "&".join(terms)
+
+
+def max_load(arcs, loads, limit, where):
+    # least load at which any transition table reaches the limit, between
+    # grid points by straight lines, or the last load if none does
+    found = loads[-1]
+    for arc in arcs:
+        for row in arc["slew"]:
+            if row[0] > limit:
+                raise LibertyError(f"{where}: {arc['related']} {arc['edge']} transition is past "
+                                   f"{limit} ns at the lightest load")
+            if row[0] == limit:
+                found = min(found, loads[0])
+            for (left, right), (low, high) in zip(zip(loads, loads[1:]), zip(row, row[1:])):
+                if high >= limit > low:
+                    found = min(found, left + (right - left) * (limit - low) / (high - low))
+                    break
+    return found
 
 
 def cell_group(text, result, area, templates):
@@ -387,7 +410,7 @@ def cell_group(text, result, area, templates):
         text.attribute("state_function", f'"{shown}"')
         text.attribute("related_power_pin", power)
         text.attribute("related_ground_pin", ground)
-        text.attribute("max_capacitance", fixed(loads[-1]))
+        text.attribute("max_capacitance", fixed(max_load(arcs, loads, MAX_TRANSITION, f"{result['cell']} {pin}")))
 
         for related in dict.fromkeys(arc["related"] for arc in arcs):
             mine = [arc for arc in arcs if arc["related"] == related]
