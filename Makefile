@@ -30,12 +30,13 @@ all: gds cdl lef lib verilog datasheet block
 # ---------------------------------------------------------------
 
 $(PYTHON): requirements.txt
-	$(BASE_PYTHON) -m venv $(VENV)
+	@echo "venv: $(VENV) from $(notdir $(BASE_PYTHON))"
+	@$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
 venv: $(PYTHON)
-	PYTHON=$(BASE_PYTHON) bash tools/venv-hdl21.sh
+	@PYTHON=$(BASE_PYTHON) bash tools/venv-hdl21.sh
 
 # ---------------------------------------------------------------
 # views
