@@ -77,7 +77,7 @@ test exists yet.
      - With one process a table, 45 tables at two corners come to about 90 model loads (840 s) and 4,400 transients (440 s). That is over 10 minutes on two cores before energy and leakage.
      - One ngspice process for each cell and corner steps through all its tables with ``alter`` (plan, section 4.2).
      - ``time make lib`` under ``taskset -c 0,1``, with the arcs check still within 5% or 2 ps.
-     - Built for ump_c2_1. Run lib@15fb9f8 characterised both corners from a clean build in 20 s on two cores, and the arcs check of ``signoff run`` passes at both corners.
+     - Built for ump_c2_1. Run lib@a2fd623 characterised both corners from a clean build in 19 s on two cores, and the arcs check of ``signoff run`` passes at both corners.
    * - DR-6
      - major
      - li1 pins cannot join by abutment (0.085 um edge keep-out against 0.17 um spacing), so the router draws the inter-stage race nets. A 2 um met1 detour adds about 0.34 fF to a 3.5 fF node and slows one path about 10%, which no cell-level row can see.

@@ -21,11 +21,13 @@ The specification limits in signoff/umpirecells.limits.toml are locked, and sign
 
 ## 3. Cells
 
-The cells drawn so far are listed below with their area from `signoff run` (run signoff@d9702c8, summary in doc/runs/). A C-element built from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to one input, which takes 10.01 um2 and an outside wire.
+The cells drawn so far are listed below with their area from `signoff run` (run signoff@a2fd623, summary in doc/runs/). A C-element built from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to one input, which takes 10.01 um2 and an outside wire.
 
 | Cell     | Function                   | Height | Sites | Area (um2) | Kit equivalent (um2) | Datasheet |
 |----------|----------------------------|--------|-------|------------|----------------------|-----------|
 | ump_c2_1 | two-input Muller C-element | single | 7     | 8.758      | 10.01 (maj3_1)       | doc/cells/ump_c2_1.md |
+
+The same run computes the ratios of ump_c2_1 to maj3_1 fed back, both simulated as extracted layouts at 122.3 ps input slew and 13 fF load (bench kit_compare). They are 0.875 in area, 1.12 in A to Y rise delay, 0.63 in fall delay and 0.90 in energy per transition, each at the typical corner.
 
 The plan aimed at 6 sites for ump_c2_1. The cell is a static 12-transistor C-element with no ratioed keeper, so it holds its state at any supply. Its six gate columns need 7 sites at the kit's contacted poly pitch, and the one band of poly contacts leaves no room to fold it into 6. Its yb net runs in met1 for that reason.
 
@@ -33,7 +35,7 @@ The plan aimed at 6 sites for ump_c2_1. The cell is a static 12-transistor C-ele
 
 ident_block is the block in which the library's cells are placed and routed by OpenROAD-flow-scripts on the sky130hd platform (`make block`, configuration in block/). Its first version holds the 16-bit LFSR challenge register, synthesised into kit flops on a clock port, and the test strip, in which every row cell is driven from challenge bits and read by a kit flop. The strip's nets are dont_touch. `make gatesim` runs the routed netlist for 1,000 clocks in Icarus Verilog with the kit's models and compares it with the LFSR model in umpirecells/lfsr.py and with the RTL. The handshake stages, the race line and the ring will replace the clock port in later versions.
 
-The figures below come from run block@13f451c (summary in doc/runs/), which took 68 s on 2 cores. The cell count excludes fill cells.
+The figures below come from run block@a2fd623 (summary in doc/runs/), which took 57 s on 2 cores. The cell count excludes fill cells.
 
 | Figure            | Value |
 |-------------------|-------|

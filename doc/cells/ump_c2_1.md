@@ -1,6 +1,6 @@
 # ump_c2_1 : Two-input Muller C-element
 
-ump_c2_1 is a static two-input Muller C-element. Its output Y rises once both inputs A and B are high, falls once both are low, and holds while they differ. The state is kept by a complementary majority gate whose third input is the output itself, so the cell has no ratioed keeper and holds at any supply. Every figure on this page was made by run datasheet@407dc51 from the Liberty files of the extracted layout and the bench kit_compare (summary in doc/runs/datasheet@407dc51.md).
+ump_c2_1 is a static two-input Muller C-element. Its output Y rises once both inputs A and B are high, falls once both are low, and holds while they differ. The state is kept by a complementary majority gate whose third input is the output itself, so the cell has no ratioed keeper and holds at any supply. Every figure on this page was made by run datasheet@a2fd623 from the Liberty files of the extracted layout and the bench kit_compare (summary in doc/runs/datasheet@a2fd623.md).
 
 ## 1. Function
 
