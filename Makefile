@@ -146,7 +146,7 @@ clean:
 		$(BUILD)/extracted $(BUILD)/char $(BUILD)/lib $(BUILD)/verilog $(BUILD)/doc $(BUILD)/block
 
 # ---------------------------------------------------------------
-# Verilog models and the kit comparison
+# Verilog models
 # ---------------------------------------------------------------
 
 TYPICAL := $(BUILD)/lib/tt_025C_1v80/umpirecells__tt_025C_1v80.lib
@@ -156,7 +156,7 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 verilog: $(VERILOG)
 
-$(BUILD)/verilog/%.v: $(TYPICAL) umpirecells/verilog.py | $(PYTHON)
+$(BUILD)/verilog/%.v: $(TYPICAL) umpirecells/verilog.py umpirecells/libread.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.verilog $* --lib $(TYPICAL) --out $@
 
 # ---------------------------------------------------------------
@@ -181,7 +181,7 @@ $(BUILD)/doc/cells/%.png: $(BUILD)/gds/%.gds umpirecells/render.py
 	PYTHONPATH=. $(KLAYOUT_PYTHON) -m umpirecells.render $< $@
 
 $(BUILD)/doc/cells/%.md: $(LIBS) $(COMPARE) $(BUILD)/lef/%.lef cells/%/description.md cells/%/function.py \
-		umpirecells/datasheet.py | $(PYTHON)
+		umpirecells/datasheet.py umpirecells/libread.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
 		--lef $(BUILD)/lef/$*.lef --picture $*.png --out $@
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.spice import SpiceError, run
-from umpirecells import verilog
+from umpirecells import libread
 
 DECK      = ROOT / "benches" / "hand_op.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "ump_c2_1.spice"
@@ -185,8 +185,8 @@ def in_band(ratio, band):
 # ---------------------------------------------------------------
 
 def liberty_point(lib, at=POINT):
-    library = verilog.read_liberty(lib)
-    energy  = verilog.energy_scale(library)
+    library = libread.read_liberty(lib)
+    energy  = libread.energy_scale(library)
 
     def single(found, what):
         if len(found) != 1:
@@ -195,10 +195,10 @@ def liberty_point(lib, at=POINT):
 
     # A edges with B enabling
     figures = {
-        "cell_rise_ns": single(verilog.arc_value(library, CELL, "Y", "A", "cell_rise", "B", at), "cell_rise"),
-        "cell_fall_ns": single(verilog.arc_value(library, CELL, "Y", "A", "cell_fall", "!B", at), "cell_fall"),
+        "cell_rise_ns": single(libread.arc_value(library, CELL, "Y", "A", "cell_rise", "B", at), "cell_rise"),
+        "cell_fall_ns": single(libread.arc_value(library, CELL, "Y", "A", "cell_fall", "!B", at), "cell_fall"),
     }
-    power = [single(verilog.lookup(library, CELL, "Y", "A", kind, "internal_power", at=at), kind) * energy
+    power = [single(libread.lookup(library, CELL, "Y", "A", kind, "internal_power", at=at), kind) * energy
              for kind in ("rise_power", "fall_power")]
     figures["energy_pJ"] = sum(power)
     return figures
@@ -214,7 +214,7 @@ def main(argv=None):
         liberty  = liberty_point(args.lib)
         devices  = operating_point()
         guess    = estimate(POINT[1], devices)
-    except (HandError, SpiceError, verilog.VerilogError) as error:
+    except (HandError, SpiceError, libread.LibertyReadError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1
 

@@ -16,7 +16,7 @@ TYPICAL = ROOT / "build" / "lib" / "tt_025C_1v80" / "umpirecells__tt_025C_1v80.l
 sys.path.insert(0, str(ROOT))
 from benches import hand
 from benches.hand import HandError
-from umpirecells.verilog import VerilogError
+from umpirecells.libread import LibertyReadError
 
 # The estimate drives each node with Idsat from a step, the most drive
 # the stage can have, so it should not come out slower than the table;
@@ -116,7 +116,7 @@ def test_small_liberty_point():
 
 
 def test_point_off_the_grid_fails():
-    with pytest.raises(VerilogError, match=r"load \(pF\) 0.013 is not in the index"):
+    with pytest.raises(LibertyReadError, match=r"load \(pF\) 0.013 is not in the index"):
         hand.liberty_point(SMALL, at=(0.1223, 0.013))
 
 
@@ -132,7 +132,7 @@ def test_two_power_tables_fail(tmp_path):
 
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(VerilogError, match="no Liberty file"):
+    with pytest.raises(LibertyReadError, match="no Liberty file"):
         hand.liberty_point(tmp_path / "none.lib")
 
 

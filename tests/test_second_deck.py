@@ -18,7 +18,7 @@ RUNS    = ROOT / "build" / "tests" / "spice"
 sys.path.insert(0, str(ROOT))
 from benches import spice
 from benches.spice import SpiceError
-from umpirecells import verilog
+from umpirecells import libread
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
 
@@ -51,7 +51,7 @@ def deck_params(path=DECK):
 def library():
     if not TYPICAL.is_file():
         pytest.fail(f"no {TYPICAL.relative_to(ROOT)}, run make lib")
-    return verilog.read_liberty(TYPICAL)
+    return libread.read_liberty(TYPICAL)
 
 
 @pytest.fixture(scope="module")
@@ -59,8 +59,8 @@ def point(library):
     params = deck_params()
     at     = (params["slew"] * 1e9, params["load"] * 1e12)
 
-    rise = verilog.arc_value(library, "ump_c2_1", "Y", "A", "cell_rise", "B", at)
-    fall = verilog.arc_value(library, "ump_c2_1", "Y", "A", "cell_fall", "!B", at)
+    rise = libread.arc_value(library, "ump_c2_1", "Y", "A", "cell_rise", "B", at)
+    fall = libread.arc_value(library, "ump_c2_1", "Y", "A", "cell_fall", "!B", at)
     assert len(rise) == 1 and len(fall) == 1
     return {"params": params, "rise": rise[0][0], "fall": fall[0][0]}
 
@@ -130,8 +130,8 @@ def test_apart_limits(one, other, result):
 
 
 def test_point_off_the_grid_fails(library):
-    with pytest.raises(verilog.VerilogError, match="is not in the index"):
-        verilog.arc_value(library, "ump_c2_1", "Y", "A", "cell_rise", "B", (0.1223, 0.013))
+    with pytest.raises(libread.LibertyReadError, match="is not in the index"):
+        libread.arc_value(library, "ump_c2_1", "Y", "A", "cell_rise", "B", (0.1223, 0.013))
 
 
 # ---------------------------------------------------------------

@@ -18,7 +18,7 @@ TYPICAL   = ROOT / "build" / "lib" / "tt_025C_1v80" / "umpirecells__tt_025C_1v80
 COMMITTED = ROOT / "verilog" / "ump_c2_1.v"
 
 sys.path.insert(0, str(ROOT))
-from umpirecells import verilog
+from umpirecells import libread, verilog
 from umpirecells.verilog import VerilogError
 
 SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\)\s*=\s*\(([-\d.]+), ([-\d.]+)\);", re.M)
@@ -192,7 +192,7 @@ def test_truncated_liberty_fails(tmp_path):
 
 def test_cell_without_behaviour_fails():
     with pytest.raises(VerilogError, match="ump_none_1: no behaviour"):
-        verilog.text("ump_none_1", verilog.read_liberty(SMALL), "c2_small.lib")
+        verilog.text("ump_none_1", libread.read_liberty(SMALL), "c2_small.lib")
 
 
 # ---------------------------------------------------------------
@@ -201,7 +201,7 @@ def test_cell_without_behaviour_fails():
 
 @pytest.mark.parametrize("count, index", [(1, 0), (2, 0), (3, 1), (6, 2), (7, 3)])
 def test_middle_entry(count, index):
-    assert verilog.middle(list(range(count))) == index
+    assert libread.middle(list(range(count))) == index
 
 
 # ---------------------------------------------------------------
@@ -248,13 +248,13 @@ def test_committed_model_is_rebuilt(tmp_path):
 
 def test_typical_delays_within_tables(tmp_path):
     # signoff's liberty check wants each specify delay inside its tables
-    library = verilog.read_liberty(typical())
+    library = libread.read_liberty(typical())
     found   = paths(COMMITTED.read_text())
     assert set(found) == {("A", "Y"), ("B", "Y")}
 
     for (related, pin), (rise, fall) in found.items():
         for kind, delay in (("cell_rise", rise), ("cell_fall", fall)):
-            for _, _, grid in verilog.arc_tables(library, "ump_c2_1", pin, related, kind):
+            for _, _, grid in libread.arc_tables(library, "ump_c2_1", pin, related, kind):
                 low  = min(min(row) for row in grid)
                 high = max(max(row) for row in grid)
                 assert low <= delay <= high, f"{related} -> {pin} {kind} {delay} outside {low}..{high}"
@@ -262,12 +262,12 @@ def test_typical_delays_within_tables(tmp_path):
 
 def test_typical_model_in_icarus(tmp_path):
     sim = simulate(tmp_path, COMMITTED)
-    library = verilog.read_liberty(typical())
+    library = libread.read_liberty(typical())
 
     assert sim.returncode == 0, sim.stdout + sim.stderr
     assert "tb: pass" in sim.stdout
     delays = {name: float(value) for name, value in re.findall(r"delay (\w+) = ([\d.]+)", sim.stdout)}
     for related in ("A", "B"):
         for edge in ("rise", "fall"):
-            table = max(value for value, _, _ in verilog.arc_value(library, "ump_c2_1", "Y", related, f"cell_{edge}"))
+            table = max(value for value, _, _ in libread.arc_value(library, "ump_c2_1", "Y", related, f"cell_{edge}"))
             assert delays[f"{related}_{edge}"] == pytest.approx(table, abs=0.0005)

@@ -8,7 +8,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from umpirecells.verilog import VerilogError, arc_value, find_cell, find_pin, read_liberty, units
+from umpirecells.libread import LibertyReadError, arc_value, find_cell, find_pin, read_liberty, units
 
 # The Liberty reader gives times in ns and capacitances in pF.
 
@@ -240,7 +240,7 @@ def main(argv=None):
             libraries[corner] = read_liberty(path)
         text = page(args.cell, args.run, libraries, compare_values(args.compare),
                     lef_size(args.lef, args.cell), args.picture)
-    except (DatasheetError, VerilogError) as error:
+    except (DatasheetError, LibertyReadError) as error:
         print(error, file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
