@@ -115,7 +115,9 @@ views: all
 	cp $(VERILOG) verilog/
 
 # datasheets into doc/cells, each naming this run, summary in doc/runs
+# The pages are made anew, so that the run they name is the one summarised.
 publish:
+	rm -rf $(BUILD)/doc
 	bash tools/run-summary.sh datasheet
 	mkdir -p doc/cells
 	cp $(DATASHEETS) $(PICTURES) doc/cells/
