@@ -2,6 +2,7 @@
 # test_liberty.py : Liberty writer on good and broken results
 # ---------------------------------------------------------------
 
+import json
 import shutil
 import subprocess
 import sys
@@ -181,3 +182,65 @@ def test_max_load_keeps_the_slowest_edge(arcs, expected):
 def test_max_load_refuses_a_slow_start():
     with pytest.raises(LibertyError, match="past 1.5 ns at the lightest load"):
         liberty.max_load([arc("rise", (1.51, 2.0, 3.0))], LOADS, 1.5, "case")
+
+
+# ---------------------------------------------------------------
+# results that must stop the build, and cases just inside
+# ---------------------------------------------------------------
+
+def changed(tmp_path, change):
+    result = json.loads((CASES / "good.json").read_text())
+    change(result)
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(result))
+    return path
+
+
+def first_arc(key, row, column, value):
+    def change(result):
+        result["arcs"][0][key][row][column] = value
+    return change
+
+
+def stated_leakage(share):
+    def change(result):
+        powers = [entry["power"] for entry in result["leakage"]]
+        result["cell_leakage_power"] = sum(powers) / len(powers) * (1 + share)
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.update(arcs=[]),                            "arcs: output Y has no arc"),
+    (lambda result: result["arcs"][0].update(pin="B"),                 "arc 0: pin B is not an output"),
+    (lambda result: result["arcs"][2].update(related="Y"),             "arc 2: related pin Y is not an input"),
+    (first_arc("delay", 1, 2, -1e-6),                                  "A->Y rise delay: -1e-06 ns is below zero"),
+    (first_arc("slew", 0, 0, 0.0),                                     "A->Y rise slew: 0.0 ns is not above zero"),
+    (first_arc("slew", 1, 1, -0.2),                                    "A->Y rise slew: -0.2 ns is not above zero"),
+    (stated_leakage(2e-6),                                             "cell_leakage_power: 0.00326667"),
+    (stated_leakage(-2e-6),                                            "is not the mean 0.003266666667 nW of its 6 states"),
+    (lambda result: result.update(leakage=[]),                         "leakage: no stable state"),
+])
+def test_wrong_result_names_cell_and_field(tmp_path, change, message):
+    path = changed(tmp_path, change)
+    with pytest.raises(LibertyError) as error:
+        liberty.load_result(path, "tt_025C_1v80")
+    assert message in str(error.value)
+    assert "(ump_c2_1)" in str(error.value)
+
+
+@pytest.mark.parametrize("change", [
+    first_arc("delay", 1, 2, 0.0),
+    first_arc("slew", 0, 0, 1e-6),
+    stated_leakage(0.5e-6),
+    stated_leakage(-0.5e-6),
+])
+def test_result_just_inside_loads(tmp_path, change):
+    liberty.load_result(changed(tmp_path, change), "tt_025C_1v80")
+
+
+def test_result_without_arcs_writes_no_library(tmp_path, gds):
+    path = changed(tmp_path, lambda result: result.update(arcs=[]))
+    out = tmp_path / "lib" / "umpirecells__tt_025C_1v80.lib"
+    with pytest.raises(LibertyError, match="has no arc"):
+        liberty.write([path], "tt_025C_1v80", out, gds)
+    assert not out.exists()

@@ -39,6 +39,10 @@ UNITS = [
 # keeps its slowest edge within it
 MAX_TRANSITION = 1.5
 
+# cell_leakage_power against the mean of the states, past the result
+# file's rounding to 10 digits
+LEAKAGE_SHARE = 1e-6
+
 POWER_KINDS = ("primary_power", "nwell")
 BIAS_OF     = {"primary_power": "nwell", "primary_ground": "pwell"}
 
@@ -122,15 +126,33 @@ def load_result(path, corner):
     slews = index(field(result, "slews", list, where), "slew", where)
     loads = index(field(result, "loads", list, where), "load", where)
 
-    for number, arc in enumerate(field(result, "arcs", list, where)):
+    arcs = field(result, "arcs", list, where)
+    for number, arc in enumerate(arcs):
         name = f"{where} arc {number}"
         for key in ("related", "pin", "edge", "when", "sdf_cond", "sense"):
             field(arc, key, str, name)
         if arc["edge"] not in ("rise", "fall") or arc["sense"] not in ("positive_unate", "negative_unate", "non_unate"):
             raise LibertyError(f"{name}: edge {arc['edge']!r} or sense {arc['sense']!r} is not known")
+        if arc["pin"] not in function["outputs"]:
+            raise LibertyError(f"{name}: pin {arc['pin']} is not an output")
+        if arc["related"] not in function["inputs"]:
+            raise LibertyError(f"{name}: related pin {arc['related']} is not an input")
         name = f"{where} {arc['related']}->{arc['pin']} {arc['edge']}"
         for key in ("delay", "slew", "energy"):
             arc[key] = table(field(arc, key, list, name), slews, loads, f"{name} {key}")
+
+        # no output ahead of its input, no slew of zero
+        least = min(map(min, arc["delay"]))
+        if least < 0:
+            raise LibertyError(f"{name} delay: {least} ns is below zero")
+        least = min(map(min, arc["slew"]))
+        if least <= 0:
+            raise LibertyError(f"{name} slew: {least} ns is not above zero")
+
+    # every output timed
+    for pin in function["outputs"]:
+        if not any(arc["pin"] == pin for arc in arcs):
+            raise LibertyError(f"{where} arcs: output {pin} has no arc")
 
     for pin in function["inputs"]:
         entry = field(field(result, "pins", dict, where), pin, dict, f"{where} pins")
@@ -147,12 +169,21 @@ def load_result(path, corner):
             for key in ("rise_power", "fall_power"):
                 side[key] = table(field(side, key, list, name), slews, None, f"{name} {key}")
 
-    for number, entry in enumerate(field(result, "leakage", list, where)):
+    states = field(result, "leakage", list, where)
+    if not states:
+        raise LibertyError(f"{where} leakage: no stable state")
+    for number, entry in enumerate(states):
         state = field(entry, "state", dict, f"{where} leakage {number}")
         if sorted(state) != sorted(function["inputs"] + function["states"]):
             raise LibertyError(f"{where} leakage {number}: state names {', '.join(sorted(state))}")
         finite(field(entry, "power", (int, float), f"{where} leakage {number}"), f"{where} leakage {number} power")
-    finite(field(result, "cell_leakage_power", (int, float), where), f"{where} cell_leakage_power")
+
+    # the cell's figure is the mean over its states
+    stated = finite(field(result, "cell_leakage_power", (int, float), where), f"{where} cell_leakage_power")
+    mean = sum(entry["power"] for entry in states) / len(states)
+    if abs(stated - mean) > LEAKAGE_SHARE * abs(mean):
+        raise LibertyError(f"{where} cell_leakage_power: {stated} nW is not the mean {mean:.10g} nW of its "
+                           f"{len(states)} states")
     return result
 
 
