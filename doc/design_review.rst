@@ -189,8 +189,9 @@ second review of the plan". Each was worked by reasoning on the plan, and each
 holds for it. None could be simulated yet, because the race line, the launch
 delay and the challenge hold belong to parts that are not built. The rule that
 each case calls for is written into the description of its part
-(cells/ump_pufsw_1/description.md and block/description.md), and its rows and
-planted case come with that part.
+(cells/ump_pufsw_1/description.md and block/description.md). SR-1 and SR-3 are
+now locked rows of the specification, and both stand on signoff/pending until
+their benches exist. SR-2's rule was replaced by RR-1 of the third review.
 
 .. list-table:: Second review cases
    :header-rows: 1
@@ -206,21 +207,25 @@ planted case come with that part.
        challenge of race_balance_crossed cannot see c, while every challenge
        with an odd number of ones is biased by it.
      - The cell and routed race lines are also held to sigma/mean of 1 or
-       more with only the last stage crossed.
-     - Not built yet, waits for the race line.
+       more with only the last stage crossed (locked rows
+       race_balance_last_crossed and race_routed_balance_last_crossed).
+     - Not built yet, waits for the race line. Both rows are on
+       signoff/pending.
    * - SR-2
      - One edge of stage 1's delay chain separates the LFSR clock from the
        launch. A chain of 500 ps rise and 500 ps fall passes a rise-plus-fall
        check against a 900 ps clock-to-select path, yet launches 400 ps early.
-     - The launch delay is sized and checked on its launching edge alone.
-       The two-edge sum is used only where both edges lie between launch and
-       capture.
+     - Replaced by RR-1. In the reference wiring the launch follows the
+       delay's fall, the return loop and the delay's rise, so ``make sta``
+       times that whole path. The one-edge wiring stays as a unit test that
+       must fail.
      - Not built yet, waits for make sta and the block.
    * - SR-3
      - block_select_hold starts at the mutex decision, which comes before
        stage 2 fires, so it is positive by construction. A select change
        between the decision and the capture can still flip the response.
-     - A gated figure from the response flop's capturing edge plus its hold
-       time to the first select change, which also catches the planted case
-       that feeds stage 1 from stage 2's firing.
-     - Not built yet, waits for the block.
+     - The locked row block_capture_hold, from the response flop's capturing
+       edge plus its hold time to the first select change. Its planted case
+       delays the response flop's clock by a kit delay chain of at least
+       1.5 ns at ss (RR-2).
+     - Not built yet, waits for the block. The row is on signoff/pending.

@@ -4,8 +4,8 @@ ident_block is the self-timed identity and entropy block that proves the library
 
 ## 1. Launch delay
 
-Stage 1's timing signal clocks the LFSR and, through stage 1's ump_dlyb chain, launches the race. Only one edge of that chain lies between the clock edge and the launch. The launch delay is therefore sized and checked on its launching edge alone, against the local clock buffers, the flops' clock-to-output delay and the settling of every race-line select at the slow corner. The sum of a chain's rise and fall delays is used only where both edges lie between the launch and the capture of a datapath. `make sta` reports the launching edge against the clock-to-select path.
+The two stages are wired as in the reference paper. Stage 2's WREQ is the join of stage 1's delayed RACK and the mutex's decision, and stage 1's RREQ is stage 2's WACK. Stage 1's firing clocks the LFSR and drops RACK, and the race is launched only after the delay's fall, the return through both stages and the delay's rise. `make sta` therefore times the whole path from the LFSR's clock edge to the launch at the slow corner, with the feedback loops broken by `set_disable_timing` at stated places, against the local clock buffers, the flops' clock-to-output delay and the settling of every race-line select. A check of the launching edge alone would fail this correct block, so it is kept only as a unit test of a one-edge wiring whose chain's rise plus fall covers the select path, which must fail.
 
 ## 2. Challenge hold
 
-The challenge must hold until the response has been captured, not only until the mutex has decided. block_select_hold measures from the decision, and stage 2 fires only after the join has seen the decision, so that figure is positive by construction. A second gated figure, block_run.capture_hold_ps, measures from the response flop's capturing clock edge plus the flop's hold time to the first select change of the next challenge, worst challenge, and must be 0 or more at both corners. The planted case that feeds stage 1 from stage 2's firing instead of its capture is caught by this figure.
+The challenge must hold until the response has been captured, not only until the mutex has decided. block_select_hold measures from the decision, and stage 2 fires only after the join has seen the decision, so that figure is positive by construction. The locked row block_capture_hold measures from the response flop's capturing clock edge plus the flop's hold time to the first select change of the next challenge, worst challenge, and must be 0 or more at both corners. Its planted case delays the response flop's clock by a kit delay chain of at least 1.5 ns at the slow corner. Feeding stage 1 from stage 2's firing instead of its capture moves the figure by one buffer only, so that case could not fail the row.
