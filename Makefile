@@ -118,7 +118,7 @@ views: all
 # The pages are made anew, so that the run they name is the one summarised.
 publish:
 	rm -rf $(BUILD)/doc
-	bash tools/run-summary.sh datasheet
+	bash tools/run-summary.sh datasheet $(FIGURES)
 	mkdir -p doc/cells
 	cp $(DATASHEETS) $(PICTURES) doc/cells/
 
@@ -166,26 +166,33 @@ $(BUILD)/verilog/%.v: $(TYPICAL) umpirecells/verilog.py umpirecells/libread.py |
 # ---------------------------------------------------------------
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT   ?= /opt/pdk
 RUN        ?= datasheet@$(shell git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)
+BENCH      := benches/kit_compare.sp
 COMPARE    := $(BUILD)/signoff/umpirecells.sim.kit_compare/spec/values.csv
+KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 DATASHEETS := $(CELLS:%=$(BUILD)/doc/cells/%.md)
+FIGURES    := $(CELLS:%=$(BUILD)/doc/cells/%.figures)
 PICTURES   := $(CELLS:%=$(BUILD)/doc/cells/%.png)
 
 .PHONY: datasheet
 
-datasheet: $(DATASHEETS) $(PICTURES)
+datasheet: $(DATASHEETS) $(FIGURES) $(PICTURES)
 
 # ump_c2_1 against maj3_1 with its output fed back, both extracted
-$(COMPARE): $(LIBS) benches/kit_compare.sp $(CONFIG)
+$(COMPARE): $(LIBS) $(BENCH) $(CONFIG)
 	signoff sim $(CONFIG) kit_compare
 
 $(BUILD)/doc/cells/%.png: $(BUILD)/gds/%.gds umpirecells/render.py
 	PYTHONPATH=. $(KLAYOUT_PYTHON) -m umpirecells.render $< $@
 
-$(BUILD)/doc/cells/%.md: $(LIBS) $(COMPARE) $(BUILD)/lef/%.lef cells/%/description.md cells/%/function.py \
+# one run writes the page and the list of figures it prints
+$(BUILD)/doc/cells/%.md $(BUILD)/doc/cells/%.figures: $(LIBS) $(COMPARE) $(BENCH) $(KIT_LIB) $(BUILD)/lef/%.lef \
+		cdl/%.cdl cells/%/description.md cells/%/function.py cells/%/circuit.py \
 		umpirecells/datasheet.py umpirecells/libread.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
-		--lef $(BUILD)/lef/$*.lef --picture $*.png --out $@
+		--lef $(BUILD)/lef/$*.lef --cdl cdl/$*.cdl --bench $(BENCH) --kit-lib $(KIT_LIB) \
+		--picture $*.png --out $(BUILD)/doc/cells/$*.md --figures $(BUILD)/doc/cells/$*.figures
 
 # ---------------------------------------------------------------
 # gate-level simulation of the routed block

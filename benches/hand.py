@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -37,6 +38,12 @@ STAGES = {
     "rise": [("yb", "n", 2), ("Y", "p", 1)],
     "fall": [("yb", "p", 2), ("Y", "n", 1)],
 }
+
+# gate drives of hand_op.sp, percent of vdd
+DRIVES = (100, 75, 50)
+
+# slew is 20 to 80% of a straight input ramp
+SLEW_SHARE = 0.6
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -89,13 +96,16 @@ def read_netlist(path=EXTRACTED, cell=CELL):
             model  = words[5]
             if model not in (NFET, PFET):
                 raise HandError(f"{where}: model {model} is not {NFET} or {PFET}")
+            missing = [name for name in ("ad", "as") if name not in params]
+            if missing:
+                raise HandError(f"{where}: device {words[0]} has no {' or '.join(missing)}")
             devices.append({
                 "drain":  words[1],
                 "gate":   words[2],
                 "source": words[3],
                 "type":   "n" if model == NFET else "p",
-                "ad":     value(params.get("ad", "0"), where),
-                "as":     value(params.get("as", "0"), where),
+                "ad":     value(params["ad"], where),
+                "as":     value(params["as"], where),
             })
         else:
             raise HandError(f"{where}: cannot read {line.strip()!r}")
@@ -118,14 +128,52 @@ def wiring(capacitors, node):
 # kit devices
 # ---------------------------------------------------------------
 
+def power_law(currents, vdd=VDD, what="drive"):
+    """Threshold (V) and alpha of I = K (Vgs - Vt)^alpha through the currents at DRIVES."""
+    high, middle, low = (percent / 100 * vdd for percent in DRIVES)
+    first, second, third = currents
+    if not first > second > third > 0:
+        raise HandError(f"{what}: currents {', '.join(f'{current:.4g}' for current in currents)} A "
+                        f"do not fall with the drive")
+    wanted = math.log(first / second) / math.log(second / third)
+
+    def ratio(threshold):
+        return (math.log((high - threshold) / (middle - threshold))
+                / math.log((middle - threshold) / (low - threshold)))
+
+    # ratio falls from its value at 0 V to 0 as the threshold nears the
+    # lowest drive; a threshold outside that range is no enhancement device
+    below, above = 0.0, low * (1 - 1e-9)
+    if not ratio(above) < wanted < ratio(below):
+        raise HandError(f"{what}: currents {', '.join(f'{current:.4g}' for current in currents)} A "
+                        f"fit no threshold between 0 and {low:g} V")
+    for _ in range(100):
+        threshold = (below + above) / 2
+        if ratio(threshold) > wanted:
+            below = threshold
+        else:
+            above = threshold
+    threshold = (below + above) / 2
+    alpha     = math.log(first / second) / math.log((high - threshold) / (middle - threshold))
+    return threshold, alpha
+
+
 def operating_point(folder=FOLDER):
-    names   = ["id_n", "id_p", "qg_n", "qg_p", "vgs_n", "vgs_p", "cj_n", "cj_p"]
+    paths   = {"n1": "id_n", "p1": "id_p", "n2": "id2_n", "p2": "id2_p"}
+    names   = [f"{stem}_{percent}" for stem in paths.values() for percent in DRIVES]
+    names  += ["qg_n", "qg_p", "vgs_n", "vgs_p", "cj_n", "cj_p"]
     figures = run(DECK, folder, names)
     for name in names:
         if figures[name] <= 0:
             raise HandError(f"operating point: {name} = {figures[name]} is not positive")
+
+    drive = {}
+    for path, stem in paths.items():
+        currents = [figures[f"{stem}_{percent}"] for percent in DRIVES]
+        threshold, alpha = power_law(currents, what=f"operating point {stem}")
+        drive[path] = {"current": currents[0], "threshold": threshold, "alpha": alpha}
     return {
-        "current":  {"n": figures["id_n"], "p": figures["id_p"]},
+        "drive":    drive,
         "gate":     {kind: figures[f"qg_{kind}"] / figures[f"vgs_{kind}"] for kind in "np"},
         "junction": {kind: figures[f"cj_{kind}"] for kind in "np"},
     }
@@ -149,18 +197,31 @@ def node_capacitance(node, capacitors, devices, devices_op):
     return total
 
 
-def estimate(load_pf, devices_op, netlist=EXTRACTED, vdd=VDD):
+def estimate(slew_ns, load_pf, devices_op, netlist=EXTRACTED, vdd=VDD):
     """Delay (ns) of both A edges and the energy (pJ) of a Y rise plus fall."""
     capacitors, devices = read_netlist(netlist)
     load    = load_pf * 1e-12
     nodes   = {node: node_capacitance(node, capacitors, devices, devices_op) for node in ("yb", "Y")}
     nodes["Y"] += load
 
-    # t = sum over stages of C * (V / 2) / I, with I split by the series count
+    # Each stage follows Sakurai and Newton's alpha-power law for a ramp
+    # input: C V / 2I from a step, plus (1/2 - (1 - vT) / (1 + alpha)) of
+    # the full input ramp, with I, vT and alpha fitted to the stage's own
+    # pull path, the two-high stack where there is one. The ramp term is
+    # the time the input spends short of turning the path on, which is
+    # large for the hvt stack on yb. The first stage sees the input ramp,
+    # the next sees the node before it swung at that stage's current.
     delays = {}
     for edge, stages in STAGES.items():
-        delays[edge] = sum(nodes[node] * (vdd / 2) / (devices_op["current"][kind] / series)
-                           for node, kind, series in stages) * 1e9
+        ramp  = slew_ns * 1e-9 / SLEW_SHARE
+        total = 0.0
+        for node, kind, series in stages:
+            path   = devices_op["drive"][f"{kind}{series}"]
+            swing  = nodes[node] * vdd / path["current"]
+            share  = 0.5 - (1 - path["threshold"] / vdd) / (1 + path["alpha"])
+            total += swing / 2 + share * ramp
+            ramp   = swing
+        delays[edge] = total * 1e9
 
     # each node inside the cell is charged once and emptied once per
     # rise and fall; the load's C * V^2 is not the cell's own
@@ -213,13 +274,14 @@ def main(argv=None):
     try:
         liberty  = liberty_point(args.lib)
         devices  = operating_point()
-        guess    = estimate(POINT[1], devices)
+        guess    = estimate(*POINT, devices)
     except (HandError, SpiceError, libread.LibertyReadError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1
 
     print(f"point: {POINT[0]} ns, {POINT[1] * 1000:g} fF; C(yb) {guess['c_yb_fF']:.2f} fF, C(Y) {guess['c_y_fF']:.2f} fF")
-    print(f"Idsat n {devices['current']['n'] * 1e6:.1f} uA, p {devices['current']['p'] * 1e6:.1f} uA")
+    for path, figures in devices["drive"].items():
+        print(f"{path}: {figures['current'] * 1e6:6.1f} uA, vT {figures['threshold']:.3f} V, alpha {figures['alpha']:.2f}")
     rows = [
         ("A->Y rise (ps)",       guess["rise_ns"] * 1e3,   liberty["cell_rise_ns"] * 1e3),
         ("A->Y fall (ps)",       guess["fall_ns"] * 1e3,   liberty["cell_fall_ns"] * 1e3),

@@ -18,10 +18,11 @@ from benches import hand
 from benches.hand import HandError
 from umpirecells.libread import LibertyReadError
 
-# The estimate drives each node with Idsat from a step, the most drive
-# the stage can have, so it should not come out slower than the table;
-# the input ramp and the current lost below Vdsat cost it less than
-# half. A table wrong by 2 either way leaves 0.5 to 1.0.
+# The estimate gives each stage its full saturated drive, with no fight
+# from the device that is turning off and no charge for the stack's
+# inner node, so it should not come out slower than the table, and
+# those cost it less than half. A table wrong by 2 either way leaves
+# 0.5 to 1.0.
 DELAY_BAND = (0.5, 1.0)
 
 # C * V^2 of the switched nodes is the least a rise and fall can draw;
@@ -29,8 +30,14 @@ DELAY_BAND = (0.5, 1.0)
 # and pv add less than as much again.
 ENERGY_BAND = (0.5, 1.0)
 
+# ramp shares 1/2 - (1 - vT) / (1 + alpha): n1 0.25, p1 0.3, n2 0.1, p2 0.2
 FAKE_DEVICES = {
-    "current":  {"n": 2e-4,    "p": 1e-4},
+    "drive": {
+        "n1": {"current": 2e-4,   "threshold": 0.45, "alpha": 2.0},
+        "p1": {"current": 1e-4,   "threshold": 0.9,  "alpha": 1.5},
+        "n2": {"current": 1.2e-4, "threshold": 0.36, "alpha": 1.0},
+        "p2": {"current": 0.5e-4, "threshold": 0.72, "alpha": 1.0},
+    },
     "gate":     {"n": 0.5e-15, "p": 0.6e-15},
     "junction": {"n": 0.2e-15, "p": 0.25e-15},
 }
@@ -49,7 +56,12 @@ def typical():
 
 @pytest.fixture(scope="module")
 def guess():
-    return hand.estimate(hand.POINT[1], hand.operating_point())
+    return hand.estimate(*hand.POINT, hand.operating_point())
+
+
+def delays_in_band(guess, liberty):
+    return {edge: hand.in_band(guess[f"{edge}_ns"] / liberty[f"cell_{edge}_ns"], DELAY_BAND)
+            for edge in ("rise", "fall")}
 
 
 def test_rise_delay_within_band(typical, guess):
@@ -57,11 +69,31 @@ def test_rise_delay_within_band(typical, guess):
     assert hand.in_band(ratio, DELAY_BAND), f"hand {guess['rise_ns']:.4f} ns, cell_rise {typical['cell_rise_ns']:.4f} ns"
 
 
+def test_fall_delay_within_band(typical, guess):
+    ratio = guess["fall_ns"] / typical["cell_fall_ns"]
+    assert hand.in_band(ratio, DELAY_BAND), f"hand {guess['fall_ns']:.4f} ns, cell_fall {typical['cell_fall_ns']:.4f} ns"
+
+
+@pytest.mark.xfail(strict=True, reason="with the ramp and stack terms the fall estimate is 0.53 of cell_rise, "
+                                       "inside the band; a swap shows on the rise edge instead")
 def test_fall_estimate_is_no_rise(typical, guess):
-    # Against cell_fall the rise estimate stays in the band (0.92 here),
-    # so the fall estimate is the swapped edge that must show.
     ratio = guess["fall_ns"] / typical["cell_rise_ns"]
     assert not hand.in_band(ratio, DELAY_BAND), f"ratio {ratio:.2f}"
+
+
+def test_swapped_liberty_fails(tmp_path, guess):
+    # A->Y cell_rise and cell_fall tables traded in a copy of the typical Liberty
+    text   = TYPICAL.read_text()
+    rise   = text.index("cell_rise (delay_7x7)", text.index('related_pin : "A";\n                timing_sense'))
+    fall   = text.index("cell_fall (delay_7x7)", rise)
+    tables = [text[start:text.index("}", start) + 1] for start in (rise, fall)]
+    moved  = [tables[1].replace("cell_fall", "cell_rise", 1), tables[0].replace("cell_rise", "cell_fall", 1)]
+    case   = tmp_path / "swapped.lib"
+    case.write_text(text[:rise] + moved[0] + text[rise + len(tables[0]):fall] + moved[1] + text[fall + len(tables[1]):])
+
+    swapped = hand.liberty_point(case)
+    assert swapped["cell_rise_ns"] == pytest.approx(hand.liberty_point(TYPICAL)["cell_fall_ns"])
+    assert not all(delays_in_band(guess, swapped).values()), delays_in_band(guess, swapped)
 
 
 def test_energy_within_band(typical, guess):
@@ -94,13 +126,43 @@ def test_node_sums():
 
 
 def test_estimate_formula():
-    found = hand.estimate(0.001, FAKE_DEVICES, WIRING)
+    # 0.06 ns slew, a 0.1 ns ramp
+    found = hand.estimate(0.06, 0.001, FAKE_DEVICES, WIRING)
 
-    # rise: 1.5 fF by two nfets, then 2.05 fF by one pfet
-    assert found["rise_ns"] == pytest.approx(1.5e-15 * 0.9 / 1e-4 * 1e9 + 2.05e-15 * 0.9 / 1e-4 * 1e9)
-    # fall: 1.5 fF by two pfets, then 2.05 fF by one nfet
-    assert found["fall_ns"] == pytest.approx(1.5e-15 * 0.9 / 0.5e-4 * 1e9 + 2.05e-15 * 0.9 / 2e-4 * 1e9)
+    # rise: 1.5 fF by the nfet stack from the input ramp, then 2.05 fF by
+    # one pfet from the ramp of yb
+    yb_fall = 1.5e-15 * 1.8 / 1.2e-4
+    assert found["rise_ns"] * 1e-9 == pytest.approx(yb_fall / 2 + 0.1 * 1e-10 + 2.05e-15 * 1.8 / 1e-4 / 2 + 0.3 * yb_fall)
+    # fall: 1.5 fF by the pfet stack, then 2.05 fF by one nfet
+    yb_rise = 1.5e-15 * 1.8 / 0.5e-4
+    assert found["fall_ns"] * 1e-9 == pytest.approx(yb_rise / 2 + 0.2 * 1e-10 + 2.05e-15 * 1.8 / 2e-4 / 2 + 0.25 * yb_rise)
     assert found["energy_pJ"] == pytest.approx((1.5e-15 + 1.05e-15) * 1.8 ** 2 * 1e12)
+
+
+# ---------------------------------------------------------------
+# power-law fit
+# ---------------------------------------------------------------
+
+def law(threshold, alpha):
+    return [1e-4 * (percent / 100 * 1.8 - threshold) ** alpha for percent in hand.DRIVES]
+
+
+@pytest.mark.parametrize("threshold, alpha", [(0.5, 1.3), (0.8, 1.6), (0.01, 1.0), (0.89, 2.0)])
+def test_power_law_fit(threshold, alpha):
+    found = hand.power_law(law(threshold, alpha))
+    assert found == pytest.approx((threshold, alpha), rel=1e-6)
+
+
+@pytest.mark.parametrize("currents, message", [
+    (law(-0.01, 1.3),        "fit no threshold between 0 and 0.9 V"),
+    ([1e-4, 1e-4, 5e-5],     "do not fall with the drive"),
+    ([1e-4, 5e-5, 6e-5],     "do not fall with the drive"),
+    ([1e-4, 5e-5, 0.0],      "do not fall with the drive"),
+    ([1e-4, 0.99e-4, 1e-10], "fit no threshold"),
+])
+def test_power_law_fit_fails(currents, message):
+    with pytest.raises(HandError, match=message):
+        hand.power_law(currents)
 
 
 # ---------------------------------------------------------------
@@ -151,6 +213,10 @@ def test_missing_netlist_fails(tmp_path):
     ("Cw2 Y VPWR 0.5f",        "Cw2 Y VPWR nan",       "cannot read value 'nan'"),
     ("sky130_fd_pr__nfet_01v8 ad=0.087", "sky130_fd_pr__nfet_01v8_lvt ad=0.087", "is not sky130_fd_pr__nfet_01v8"),
     (".subckt ump_c2_1",       ".subckt ump_c2_2",     "no subcircuit ump_c2_1"),
+    ("VNB sky130_fd_pr__nfet_01v8 ad=0.087 pd=0.89 as=0.087",
+     "VNB sky130_fd_pr__nfet_01v8 pd=0.89 as=0.087",   "case.spice:9: device X2 has no ad"),
+    ("sky130_fd_pr__pfet_01v8_hvt ad=0.1856 pd=1.86 as=0.0928",
+     "sky130_fd_pr__pfet_01v8_hvt ad=0.1856 pd=1.86",  "case.spice:7: device X0 has no as"),
     ("Cw2 Y VPWR 0.5f",        "R0 Y VPWR 10",         "cannot read 'R0 Y VPWR 10'"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, message):

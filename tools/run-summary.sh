@@ -5,6 +5,7 @@
 
 set -uo pipefail
 target="$1"
+shift
 commit=$(git rev-parse --short=7 HEAD)
 name="${target}@${commit}"
 log="build/runs/${name}.log"
@@ -15,6 +16,14 @@ make --no-print-directory "$target" >"$log" 2>&1
 status=$?
 seconds=$(( $(date +%s) - start ))
 
+# a figures file the target should have written and did not fails the run
+for figures in "$@"; do
+    if [ ! -s "$figures" ]; then
+        echo "run-summary: no figures file $figures" >>"$log"
+        status=1
+    fi
+done
+
 {
     echo "# Run ${name}"
     echo
@@ -22,8 +31,19 @@ seconds=$(( $(date +%s) - start ))
     echo "Exit status ${status} after ${seconds} s on $(nproc) cores."
     echo
     echo '```'
-    grep -E '^(PASS|FAIL|OPEN|N/A|ERROR|figures:|block figures:|SIGNOFF|stage )' "$log" || tail -n 20 "$log"
+    grep -E '^(PASS|FAIL|OPEN|N/A|ERROR|figures:|block figures:|SIGNOFF|stage |run-summary: )' "$log" || tail -n 20 "$log"
     echo '```'
+    for figures in "$@"; do
+        [ -s "$figures" ] || continue
+        echo
+        echo "## Figures of $(basename "$figures" .figures)"
+        echo
+        echo "The datasheet of $(basename "$figures" .figures) prints the figures below (name, value as printed, unit)."
+        echo
+        echo '```'
+        grep -v '^#' "$figures"
+        echo '```'
+    done
 } >"doc/runs/${name}.md"
 echo "run-summary: doc/runs/${name}.md"
 exit $status
