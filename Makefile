@@ -117,7 +117,7 @@ views: all
 # datasheets into doc/cells, each naming this run, summary in doc/runs
 # The pages are made anew, so that the run they name is the one summarised.
 publish:
-	rm -rf $(BUILD)/doc
+	rm -rf $(BUILD)/doc $(COMPARE)
 	bash tools/run-summary.sh datasheet $(FIGURES)
 	mkdir -p doc/cells
 	cp $(DATASHEETS) $(PICTURES) doc/cells/
@@ -184,13 +184,15 @@ $(COMPARE): $(LIBS) $(BENCH) $(CONFIG)
 	signoff sim $(CONFIG) kit_compare
 
 $(BUILD)/doc/cells/%.png: $(BUILD)/gds/%.gds umpirecells/render.py
-	PYTHONPATH=. $(KLAYOUT_PYTHON) -m umpirecells.render $< $@
+	@echo "render: $*"
+	@PYTHONPATH=. $(KLAYOUT_PYTHON) -m umpirecells.render $< $@
 
 # one run writes the page and the list of figures it prints
 $(BUILD)/doc/cells/%.md $(BUILD)/doc/cells/%.figures: $(LIBS) $(COMPARE) $(BENCH) $(KIT_LIB) $(BUILD)/lef/%.lef \
 		cdl/%.cdl cells/%/description.md cells/%/function.py cells/%/circuit.py \
 		umpirecells/datasheet.py umpirecells/libread.py | $(PYTHON)
-	$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
+	@echo "datasheet: $* ($(RUN))"
+	@$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
 		--lef $(BUILD)/lef/$*.lef --cdl cdl/$*.cdl --bench $(BENCH) --kit-lib $(KIT_LIB) \
 		--picture $*.png --out $(BUILD)/doc/cells/$*.md --figures $(BUILD)/doc/cells/$*.figures
 
