@@ -1,6 +1,6 @@
 # ump_c2_1 : Two-input Muller C-element
 
-ump_c2_1 is a static two-input Muller C-element. Its output Y rises once both inputs A and B are high, falls once both are low, and holds while they differ. The state is kept by a complementary majority gate whose third input is the output itself, so the cell has no ratioed keeper and holds at any supply. Every figure on this page was made by run datasheet@a2fd623 from the Liberty files of the extracted layout and the bench kit_compare (summary in doc/runs/datasheet@a2fd623.md).
+ump_c2_1 is a static two-input Muller C-element. Its output Y rises once both inputs A and B are high, falls once both are low, and holds while they differ. The state is kept by a complementary majority gate whose third input is the output itself, so the cell has no ratioed keeper and holds at any supply. Every figure on this page was made by run datasheet@75b84aa from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench kit_compare (summary and list of figures in doc/runs/datasheet@75b84aa.md).
 
 ## 1. Function
 
@@ -25,7 +25,7 @@ The input capacitances below are the charge drawn over the swing, from the Liber
 
 ## 3. Layout
 
-The cell is single height on the unithd site, 7 sites wide (3.22 by 2.72 um, 8.758 um2), with pins on li1 and no taps. It holds twelve transistors: nfet_01v8 of 0.60 um and pfet_01v8_hvt of 0.64 um, all with L = 0.15 um.
+The cell is single height on the unithd site, 7 sites wide (3.22 by 2.72 um, 8.758 um2), with pins on li1 and no taps. It holds 12 transistors: 6 nfet_01v8 with W = 0.60 um and 6 pfet_01v8_hvt with W = 0.64 um, all with L = 0.15 um.
 
 ![ump_c2_1 layout](ump_c2_1.png)
 
@@ -42,7 +42,7 @@ The delays and output slews below are taken from the Liberty tables at 122.3 ps 
 
 ## 5. Leakage
 
-The leakage below spans the six stable states of the cell.
+The leakage below spans the 6 stable states listed in the Liberty files.
 
 | Corner | Least (pW) | Mean (pW) | Greatest (pW) |
 |--------|------------|-----------|---------------|
@@ -51,7 +51,7 @@ The leakage below spans the six stable states of the cell.
 
 ## 6. Comparison with the Kit
 
-A C-element made from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to input C. Both cells were simulated as extracted layouts, side by side in one deck (bench kit_compare of signoff/umpirecells.toml), at 122.3 ps input slew and 13 fF load with B as the enabling input. The energy is the supply energy of one rise and one fall, halved.
+A C-element made from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to input C. Both cells were simulated as extracted layouts, side by side in one deck (bench kit_compare of signoff/umpirecells.toml), at 122.3 ps input slew and 13 fF load with B as the enabling input. The energy is the supply energy of one rise and one fall, halved. The area of sky130_fd_sc_hd__maj3_1 is taken from the kit's typical Liberty file.
 
 | Figure | Corner | ump_c2_1 | maj3_1 fed back | Ratio |
 |--------|--------|----------|-----------------|-------|
