@@ -137,6 +137,12 @@ def test_f_blind_to_w_is_caught(monkeypatch):
     assert found["shared"]
 
 
+def test_orders_of_f_blind_to_w_end(monkeypatch):
+    # R fires again with no write; each such firing still counts
+    monkeypatch.setattr(protocol, "hsc_signals", blind_to_w)
+    assert all(order["moves"] for order in protocol.orders())
+
+
 def test_f_blind_to_w_breaks_the_block_order(monkeypatch):
     monkeypatch.setattr(protocol, "hsc_signals", blind_to_w)
     found = protocol.check_block("pipeline")

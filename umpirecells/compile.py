@@ -13,6 +13,12 @@ from umpirecells.rules import rule, layer, snap
 from umpirecells.stick import StickError, read
 
 LINE_WIDTH = {"poly": "poly.1a", "li1": "li.1", "met1": "m1.1"}
+
+# rails of each cell height, bottom to top
+RAILS = {
+    rules.SINGLE_HEIGHT: [("VGND", 0.0), ("VPWR", rules.SINGLE_HEIGHT)],
+    rules.DOUBLE_HEIGHT: [("VGND", 0.0), ("VPWR", rules.SINGLE_HEIGHT), ("VGND", rules.DOUBLE_HEIGHT)],
+}
 LINE_LAYER = {"poly": "poly", "li1": "li1", "met1": "met1"}
 
 # diffusion beyond an end contact, so licon.5c holds along the row
@@ -198,56 +204,90 @@ def build(stick):
     except ValueError as error:
         number, start = stick.where["kit"]
         raise CompileError(f"{stick.path}:{number}:{start}: {error}") from None
-    if stick.height != "single":
-        raise CompileError(f"{stick.path}: height {stick.height} is not drawn by this compiler yet")
-    width = snap(stick.sites * rules.SITE_WIDTH_UM)
-    height = rules.SINGLE_HEIGHT
+
+    # a double-height cell is two single-height halves, the upper one
+    # flipped about the middle rail as the kit's rows alternate
+    if stick.height == "double":
+        halves = [(stick.halves["lower"], False), (stick.halves["upper"], True)]
+        height = rules.DOUBLE_HEIGHT
+    else:
+        halves = [(stick, False)]
+        height = rules.SINGLE_HEIGHT
+    width = snap(halves[0][0].sites * rules.SITE_WIDTH_UM)
     cell = gdstk.Cell(stick.cell)
 
-    tiles = _diffusion(stick)
-    _check_contacts(stick, tiles)
-    _check_inside(stick, tiles, width)
+    for half, flipped in halves:
+        tiles = _diffusion(half)
+        _check_contacts(half, tiles)
+        _check_inside(half, tiles, width)
+        _check_rows(half, tiles, flipped)
+        for kind, band, index, box in tiles:
+            _box(cell, "diff", *box)
+        _template(cell, width, flipped)
+        for plane in ("poly", "li1", "met1"):
+            for box in _plane_shapes(half, plane):
+                _box(cell, LINE_LAYER[plane], *box)
+        _cuts(cell, half, width)
 
-    # diffusion and implants
-    for kind, band, index, box in tiles:
-        _box(cell, "diff", *box)
-    over = rules.IMPLANT_OVERHANG
-    _box(cell, "nsdm", 0, -over, width, rules.NSDM_TOP)
-    _box(cell, "psdm", 0, rules.PSDM_BOTTOM, width, height + over)
-    _box(cell, "nwell", -rules.NWELL_OVERHANG, rules.NWELL_BOTTOM,
-         width + rules.NWELL_OVERHANG, height + rules.NWELL_OVERHANG)
-    _box(cell, "hvtp", 0, rules.HVTP_BOTTOM, width, height)
     _box(cell, "areaid_sc", 0, 0, width, height)
     _box(cell, "boundary", 0, 0, width, height)
+    _rails(cell, width, height)
+    for half, _ in halves:
+        _pins(cell, half)
+    _merge(cell)
+    return cell
 
-    # poly, li1, met1
-    for plane in ("poly", "li1", "met1"):
-        for box in _plane_shapes(stick, plane):
-            _box(cell, LINE_LAYER[plane], *box)
 
-    # cuts
+def _mirror(box, flipped):
+    x0, y0, x1, y1 = box
+    if not flipped:
+        return box
+    top = rules.DOUBLE_HEIGHT
+    return (x0, top - y1, x1, top - y0)
+
+
+def _template(cell, width, flipped):
+    # implants, well and threshold layer of one row
+    over = rules.IMPLANT_OVERHANG
+    top = rules.SINGLE_HEIGHT
+    for name, box in (
+        ("nsdm",  (0, -over, width, rules.NSDM_TOP)),
+        ("psdm",  (0, rules.PSDM_BOTTOM, width, top + over)),
+        ("nwell", (-rules.NWELL_OVERHANG, rules.NWELL_BOTTOM, width + rules.NWELL_OVERHANG, top + rules.NWELL_OVERHANG)),
+        ("hvtp",  (0, rules.HVTP_BOTTOM, width, top)),
+    ):
+        _box(cell, name, *_mirror(box, flipped))
+
+
+def _check_rows(half, tiles, flipped):
+    # n devices in the row's nsdm, p devices in its nwell
+    for kind, band, index, (x0, y0, x1, y1) in tiles:
+        if flipped:
+            y0, y1 = rules.DOUBLE_HEIGHT - y1, rules.DOUBLE_HEIGHT - y0
+        if kind == "n" and y1 > rules.NSDM_TOP - rule("nsd.2") + 1e-9:
+            raise CompileError(f"{half.path}:{band.line}: n band {band.mark} reaches past the row's n implant")
+        if kind == "p" and y0 < rules.NWELL_BOTTOM + rule("nwell.5") - 1e-9:
+            raise CompileError(f"{half.path}:{band.line}: p band {band.mark} reaches out of the row's n-well")
+
+
+def _cuts(cell, half, width):
     cut = rule("licon.1") / 2
     npc_levels = set()
-    for level in stick.order:
-        y = stick.levels[level]
-        for column, mark in enumerate(stick.planes["li1"][level]):
-            x = stick.columns[column]
+    for level in half.order:
+        y = half.levels[level]
+        for column, mark in enumerate(half.planes["li1"][level]):
+            x = half.columns[column]
             if mark in "cho":
                 _box(cell, "licon", *_square(x, y, cut))
             if mark == "o":
                 npc_levels.add(level)
-        for column, mark in enumerate(stick.planes["met1"][level]):
+        for column, mark in enumerate(half.planes["met1"][level]):
             if mark == "m":
-                _box(cell, "mcon", *_square(stick.columns[column], y, rule("ct.1") / 2))
+                _box(cell, "mcon", *_square(half.columns[column], y, rule("ct.1") / 2))
     grow = cut + rule("licon.15")
     for level in npc_levels:
-        y = stick.levels[level]
+        y = half.levels[level]
         _box(cell, "npc", 0, y - grow, width, y + grow)
-
-    _rails(cell, width, height)
-    _pins(cell, stick)
-    _merge(cell)
-    return cell
 
 
 def _check_inside(stick, tiles, width):
@@ -264,7 +304,8 @@ def _check_inside(stick, tiles, width):
 
 
 def _rails(cell, width, height):
-    for y, net in ((0.0, "VGND"), (height, "VPWR")):
+    rails = RAILS[height]
+    for net, y in rails:
         _box(cell, "li1", 0, y - rules.RAIL_LI1_HALF, width, y + rules.RAIL_LI1_HALF)
         _box(cell, "met1", 0, y - rules.RAIL_MET1_HALF, width, y + rules.RAIL_MET1_HALF)
         _box(cell, "met1_pin", 0, y - rules.RAIL_MET1_HALF, width, y + rules.RAIL_MET1_HALF)
@@ -276,7 +317,7 @@ def _rails(cell, width, height):
         cell.add(gdstk.Label(net, (rules.RAIL_MCON_X0, y), layer=label[0], texttype=label[1]))
     # body ports, as small pin squares under their labels
     half = rule("li.1") / 2
-    for net, y, pin, text in (("VPB", height, "nwell_pin", "nwell_lbl"),
+    for net, y, pin, text in (("VPB", rules.SINGLE_HEIGHT, "nwell_pin", "nwell_lbl"),
                               ("VNB", 0.0, "pwell_pin", "pwell_lbl")):
         _box(cell, pin, *_square(rules.RAIL_MCON_X0, y, half))
         label = layer(text)

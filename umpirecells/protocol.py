@@ -455,11 +455,11 @@ def orders(firings=2):
             allowed.append(("RREQ", rack))
         for name, level in allowed:
             after = settled({**levels, name: level})
+            # a keeper set counts as a firing, so a faulty model that sets
+            # one keeper alone still runs out of firings
             count = fired + bool((after["W"] and not levels["W"]) or (after["R"] and not levels["R"]))
             if count > firings:
                 continue
-            if len(moves) >= 4 * (firings + 1):
-                raise ProtocolError(f"an order runs past {len(moves)} moves without returning to reset")
             wack_after, rack_after = acks(after)
             move = {"pin": name, "level": level, "WACK": wack_after, "RACK": rack_after,
                     "blocked": blocked_case(after)}

@@ -25,7 +25,19 @@ ARMS = {
 
 HEIGHTS = ("single", "double")
 
-HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin")
+HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin", "rail", "half")
+
+# keys of the whole cell; the others belong to a half of a double-height cell
+CELL_KEYS = ("cell", "kit", "height", "rail", "half")
+
+# rail template (um): single height, and double height with the upper
+# row flipped, as the kit places a cell over two rows
+SINGLE_HEIGHT = 2.72
+RAILS = {
+    "single": [("VGND", 0.0), ("VPWR", 2.72)],
+    "double": [("VGND", 0.0), ("VPWR", 2.72), ("VGND", 5.44)],
+}
+HALVES = {"lower": (0.0, 2.72), "upper": (2.72, 5.44)}
 
 
 class StickError(Exception):
@@ -39,6 +51,14 @@ class Band:
     bottom: float
     top: float
     line: int
+
+
+@dataclass
+class Rail:
+    net: str
+    y: float
+    line: int
+    column: int
 
 
 @dataclass
@@ -64,6 +84,9 @@ class Stick:
     planes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     where: dict = field(default_factory=dict)
+    rails: list = field(default_factory=list)
+    halves: dict = field(default_factory=dict)
+    half: str = ""
 
     def mark(self, plane, level, column):
         return self.planes[plane][level][column]
@@ -100,6 +123,7 @@ def read(path):
         raise StickError(f"{path}: cannot read stick diagram ({error.strerror})")
 
     stick = Stick(path=path)
+    target = stick
     plane = None
 
     for number, raw in enumerate(lines, start=1):
@@ -113,26 +137,57 @@ def read(path):
             if len(words) != 2 or words[1][0] not in PLANES:
                 _fail(path, number, key_column, f"plane must be one of {', '.join(PLANES)}")
             plane = words[1][0]
-            if plane in stick.planes:
+            if plane in target.planes:
                 _fail(path, number, words[1][1], f"plane {plane} given twice")
-            stick.planes[plane] = {}
-            stick.where[plane] = {}
+            target.planes[plane] = {}
+            target.where[plane] = {}
             continue
 
         if key in HEADER_KEYS:
             plane = None
 
-        if plane is not None and key in stick.levels:
-            _read_row(stick, plane, words, number)
+        if plane is not None and key in target.levels:
+            _read_row(target, plane, words, number)
             continue
 
         if plane is not None:
             _fail(path, number, key_column, f"'{key}' is not a level of this diagram")
 
-        _read_header(stick, words, number)
+        if key == "half":
+            target = _open_half(stick, words, number)
+            continue
+        if key in CELL_KEYS:
+            _read_header(stick, words, number)
+        elif stick.height == "double" and target is stick and key in HEADER_KEYS:
+            _fail(path, number, key_column, f"{key} of a double-height cell belongs to a half")
+        else:
+            _read_header(target, words, number)
 
-    _check(stick)
+    if stick.height == "double":
+        for half in stick.halves.values():
+            half.cell, half.kit, half.height = stick.cell, stick.kit, "single"
+            _check(half)
+        _check_double(stick)
+    else:
+        _check(stick)
+    _check_rails(stick)
     return stick
+
+
+def _open_half(stick, words, number):
+    path = stick.path
+    key, column = words[0]
+    if stick.height != "double":
+        _fail(path, number, column, "half is only for a double-height cell, given after height double")
+    if len(words) != 2 or words[1][0] not in HALVES:
+        _fail(path, number, column, f"half must be one of {', '.join(HALVES)}")
+    name = words[1][0]
+    if name in stick.halves:
+        _fail(path, number, words[1][1], f"half {name} given twice")
+    half = Stick(path=path, half=name)
+    half.where["half"] = (number, words[1][1])
+    stick.halves[name] = half
+    return half
 
 
 def _read_header(stick, words, number):
@@ -171,6 +226,7 @@ def _read_header(stick, words, number):
         if stick.order and y >= stick.levels[stick.order[-1]]:
             _fail(path, number, values[1][1], "levels must be listed top to bottom")
         stick.levels[name] = y
+        stick.where.setdefault("levels", {})[name] = (number, values[0][1])
         stick.order.append(name)
     elif key == "band":
         need(4)
@@ -201,6 +257,11 @@ def _read_header(stick, words, number):
             if stick.bands[char].kind != kind:
                 _fail(path, number, start + index, f"band {char} is not a {kind} band")
         stick.diff[kind] = row
+    elif key == "rail":
+        need(2)
+        net = values[0][0]
+        y = _number(path, number, values[1][1], values[1][0])
+        stick.rails.append(Rail(net, y, number, values[0][1]))
     elif key == "pin":
         need(3)
         name, level = values[0][0], values[2][0]
@@ -284,3 +345,65 @@ def _check(stick):
             _fail(path, pin.line, 1, f"pin {pin.name} is not on li1")
         if names.count(pin.name) > 1:
             _fail(path, pin.line, 1, f"pin {pin.name} given twice")
+
+
+# ---------------------------------------------------------------
+# rails and halves
+# ---------------------------------------------------------------
+
+def _template_text(height):
+    return ", ".join(f"{net} at {y:g} um" for net, y in RAILS[height])
+
+
+def _check_rails(stick):
+    # rails are implied on a single-height cell, stated on a double one
+    template = RAILS[stick.height]
+    if stick.height == "double" and not stick.rails:
+        raise StickError(f"{stick.path}: no rails given; a double-height cell has {_template_text('double')}")
+    seen = []
+    for rail in stick.rails:
+        if not any(rail.net == net and abs(rail.y - y) < 1e-9 for net, y in template):
+            _fail(stick.path, rail.line, rail.column, f"rail {rail.net} at {rail.y:g} um is out of place; "
+                  f"a {stick.height}-height cell has {_template_text(stick.height)}")
+        if (rail.net, rail.y) in seen:
+            _fail(stick.path, rail.line, rail.column, f"rail {rail.net} at {rail.y:g} um given twice")
+        seen.append((rail.net, rail.y))
+    if stick.rails and len(seen) != len(template):
+        missing = [f"{net} at {y:g} um" for net, y in template
+                   if not any(net == found and abs(y - at) < 1e-9 for found, at in seen)]
+        raise StickError(f"{stick.path}: no rail {missing[0]}")
+
+
+def _check_double(stick):
+    path = stick.path
+    for name in HALVES:
+        if name not in stick.halves:
+            raise StickError(f"{path}: half {name} is missing")
+    lower, upper = stick.halves["lower"], stick.halves["upper"]
+
+    # one width for both rows
+    if lower.sites != upper.sites:
+        number, column = upper.where["half"]
+        _fail(path, number, column, f"half upper is {upper.sites} sites wide and half lower {lower.sites}; "
+              f"both halves must be the same width")
+
+    for name, half in stick.halves.items():
+        low, high = HALVES[name]
+        for level in half.order:
+            y = half.levels[level]
+            if not low - 1e-9 <= y <= high + 1e-9:
+                number, column = half.where["levels"][level]
+                _fail(path, number, column, f"level {level} at {y:g} um lies outside the {name} half "
+                      f"({low:g} to {high:g} um)")
+        for band in half.bands.values():
+            if band.bottom < SINGLE_HEIGHT < band.top:
+                _fail(path, band.line, 1, f"band {band.mark} runs from {band.bottom:g} to {band.top:g} um, "
+                      f"across the middle rail at {SINGLE_HEIGHT:g} um; a device cannot span both halves")
+            if band.bottom < low - 1e-9 or band.top > high + 1e-9:
+                _fail(path, band.line, 1, f"band {band.mark} lies outside the {name} half ({low:g} to {high:g} um)")
+
+    names = [pin.name for half in stick.halves.values() for pin in half.pins]
+    for half in stick.halves.values():
+        for pin in half.pins:
+            if names.count(pin.name) > 1:
+                _fail(path, pin.line, 1, f"pin {pin.name} given in both halves")
