@@ -112,7 +112,6 @@ def test_at_limit_compiles(name):
     ("licon14_in",    (40, 11), "poly contact closer than licon.14 to diffusion"),
     ("licon9_in",     (40, 11), "poly contact closer than licon.9 to diffusion"),
     ("diff_side_in",  None,     "diffusion of column 0 lies within 0.135 um of the cell side"),
-    ("double",        None,     "height double is not drawn by this compiler yet"),
     ("licon5a_side_past", (41, 13), "licon.5a"),
     ("licon14_side_in",   (43, 13), "poly contact closer than licon.14 to diffusion"),
     ("licon9_side_in",    (42, 13), "poly contact closer than licon.9 to diffusion"),

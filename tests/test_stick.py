@@ -70,6 +70,7 @@ def test_base_reads():
     ("mark_li1",          41, 12, "'m' is not a li1 mark"),
     ("mark_met1",         49, 12, "'c' is not a met1 mark"),
     ("column_word",       11, 23, "'O.65' is not a number"),
+    ("double",            8,  1,  "sites of a double-height cell belongs to a half"),
 ])
 def test_bad_diagram_stops(name, line, column, message):
     path = case(name)

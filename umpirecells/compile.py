@@ -218,9 +218,9 @@ def build(stick):
 
     for half, flipped in halves:
         tiles = _diffusion(half)
+        _check_rows(half, tiles, flipped)
         _check_contacts(half, tiles)
         _check_inside(half, tiles, width)
-        _check_rows(half, tiles, flipped)
         for kind, band, index, box in tiles:
             _box(cell, "diff", *box)
         _template(cell, width, flipped)

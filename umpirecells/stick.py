@@ -402,8 +402,9 @@ def _check_double(stick):
             if band.bottom < low - 1e-9 or band.top > high + 1e-9:
                 _fail(path, band.line, 1, f"band {band.mark} lies outside the {name} half ({low:g} to {high:g} um)")
 
-    names = [pin.name for half in stick.halves.values() for pin in half.pins]
-    for half in stick.halves.values():
-        for pin in half.pins:
-            if names.count(pin.name) > 1:
+    seen = set()
+    for name in HALVES:
+        for pin in stick.halves[name].pins:
+            if pin.name in seen:
                 _fail(path, pin.line, 1, f"pin {pin.name} given in both halves")
+            seen.add(pin.name)
