@@ -64,6 +64,12 @@ def test_outline_and_rails(cell):
     assert rails == [-0.24, 2.48, 5.2]
 
 
+def test_inner_label_is_no_pin(cell):
+    assert labels(cell, "li1_lbl") == ["A", "M", "X"]
+    assert len(shapes(cell, "li1_pin")) == 2
+    assert not any(square.contain((1.37, 1.15)) for square in shapes(cell, "li1_pin"))
+
+
 def test_nwell_spans_the_middle(cell):
     wells = shapes(cell, "nwell")
     assert len(wells) == 1
@@ -99,16 +105,17 @@ def test_four_gates_and_a_crossing(cell):
     ("rail     VGND    5.44", "rail     VPWR    5.44", 13, 10, "rail VPWR at 5.44 um is out of place"),
     ("rail     VGND    0.00", "rail     VGND    0.01", 11, 10, "rail VGND at 0.01 um is out of place"),
     ("rail     VGND    5.44", "rail     VPWR    2.72", 13, 10, "rail VPWR at 2.72 um given twice"),
-    ("half     upper\nsites    5", "half     upper\nsites    6", 64, 10,
+    ("half     upper\nsites    5", "half     upper\nsites    6", 65, 10,
      "half upper is 6 sites wide and half lower 5; both halves must be the same width"),
-    ("band     p   p   3.315   3.955", "band     p   p   2.62    3.955", 79, 1,
+    ("band     p   p   3.315   3.955", "band     p   p   2.62    3.955", 80, 1,
      "band p runs from 2.62 to 3.955 um, across the middle rail at 2.72 um; a device cannot span both halves"),
     ("band     p   p   1.485   2.125", "band     p   p   1.485   2.80 ", 30, 1, "across the middle rail at 2.72 um"),
-    ("band     p   p   3.315   3.955", "band     p   p   1.485   2.125", 79, 1, "band p lies outside the upper half (2.72 to 5.44 um)"),
+    ("band     p   p   3.315   3.955", "band     p   p   1.485   2.125", 80, 1, "band p lies outside the upper half (2.72 to 5.44 um)"),
     ("level    vpwr    2.72\nlevel    top     2.54", "level    vpwr    2.90\nlevel    top     2.54", 21, 10,
      "level vpwr at 2.9 um lies outside the lower half (0 to 2.72 um)"),
     ("height   double", "height   single", 15, 1, "half is only for a double-height cell"),
-    ("pin      X   2   m", "pin      A   2   m", 111, 1, "pin A given in both halves"),
+    ("pin      X   2   m", "pin      A   2   m", 112, 1, "pin A given in both halves"),
+    ("pin      X   2   m", "label    M   2   m", 112, 1, "label M given in both halves"),
     ("half     lower\nsites    5", "sites    5\nhalf     lower", 15, 1, "sites of a double-height cell belongs to a half"),
 ])
 def test_garbled_double_stops(tmp_path, old, new, line, column, message):

@@ -339,6 +339,11 @@ def _pins(cell, stick):
             raise CompileError(f"{stick.path}:{pin.line}: pin {pin.name} has no li1 under it")
         _box(cell, "li1_pin", *_square(*point, half))
         cell.add(gdstk.Label(pin.name, point, layer=label_layer, texttype=label_type))
+    for mark in stick.labels:
+        point = (stick.columns[mark.column], stick.levels[mark.level])
+        if not any(polygon.contain(point) for polygon in merged):
+            raise CompileError(f"{stick.path}:{mark.line}: label {mark.name} has no li1 under it")
+        cell.add(gdstk.Label(mark.name, point, layer=label_layer, texttype=label_type))
 
 
 def write(stick_path, gds_path):

@@ -10,10 +10,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
+
+from umpirecells import rules
 from umpirecells.netlist import NetlistError, load_plain
 
-MAGICRC = "libs.tech/magic/sky130A.magicrc"
-SITE    = "unithd"
+MAGICRC  = "libs.tech/magic/sky130A.magicrc"
+BOUNDARY = (236, 0)
+
+# site of each cell height (um)
+SITES = {rules.SINGLE_HEIGHT: "unithd", rules.DOUBLE_HEIGHT: "unithddbl"}
 
 CLASSES = {"input": "input", "output": "output", "supply": "bidirectional", "inout": "bidirectional"}
 USES    = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
@@ -23,13 +29,28 @@ class LefError(Exception):
     pass
 
 
-def script(cell, gds, out, ports):
+def site_of(gds, cell):
+    library = gdstk.read_gds(str(gds))
+    found = [top for top in library.cells if top.name == cell]
+    if not found:
+        raise LefError(f"lef: {gds} has no cell {cell}")
+    outlines = [polygon for polygon in found[0].polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
+    if len(outlines) != 1:
+        raise LefError(f"lef: {cell} has {len(outlines)} outlines on {BOUNDARY[0]}/{BOUNDARY[1]}, not one")
+    (_, bottom), (_, top) = outlines[0].bounding_box()
+    for height, site in SITES.items():
+        if abs(top - bottom - height) < 1e-6:
+            return site
+    raise LefError(f"lef: {cell} is {top - bottom:.3f} um high, neither single nor double height")
+
+
+def script(cell, gds, out, ports, site):
     lines = [
         f"gds read {gds}",
         f"load {cell}",
         "select top cell",
         f"property LEFclass CORE",
-        f"property LEFsite {SITE}",
+        f"property LEFsite {site}",
         'property LEFsymmetry "X Y"',
     ]
 
@@ -59,13 +80,14 @@ def write(cell, gds, out, work):
     except NetlistError as error:
         raise LefError(f"lef: {error}") from None
 
+    site = site_of(gds, cell)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     built = work / f"{cell}.lef"
     if built.exists():
         built.unlink()
     tcl = work / f"{cell}.tcl"
-    tcl.write_text(script(cell, Path(gds).resolve(), built.resolve(), ports))
+    tcl.write_text(script(cell, Path(gds).resolve(), built.resolve(), ports, site))
 
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(tcl.resolve())],
                             cwd=work, capture_output=True, text=True, timeout=120)
@@ -77,8 +99,8 @@ def write(cell, gds, out, work):
     for name, kind in ports:
         if not re.search(rf"^\s*PIN {name}$", text, re.M):
             raise LefError(f"lef: {cell} LEF has no PIN {name}")
-    if f"SITE {SITE}" not in text or "CLASS CORE" not in text:
-        raise LefError(f"lef: {cell} LEF is not a CORE cell on {SITE}")
+    if not re.search(rf"^\s*SITE {site} ;", text, re.M) or "CLASS CORE" not in text:
+        raise LefError(f"lef: {cell} LEF is not a CORE cell on {site}")
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(built, out)

@@ -25,7 +25,7 @@ ARMS = {
 
 HEIGHTS = ("single", "double")
 
-HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin", "rail", "half")
+HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin", "label", "rail", "half")
 
 # keys of the whole cell; the others belong to a half of a double-height cell
 CELL_KEYS = ("cell", "kit", "height", "rail", "half")
@@ -83,6 +83,7 @@ class Stick:
     diff: dict = field(default_factory=dict)
     planes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     where: dict = field(default_factory=dict)
     rails: list = field(default_factory=list)
     halves: dict = field(default_factory=dict)
@@ -262,17 +263,18 @@ def _read_header(stick, words, number):
         net = values[0][0]
         y = _number(path, number, values[1][1], values[1][0])
         stick.rails.append(Rail(net, y, number, values[0][1]))
-    elif key == "pin":
+    elif key in ("pin", "label"):
+        # a label names an inner net for probes and is no port
         need(3)
         name, level = values[0][0], values[2][0]
         if not values[1][0].isdigit():
-            _fail(path, number, values[1][1], "pin column must be a whole number")
+            _fail(path, number, values[1][1], f"{key} column must be a whole number")
         index = int(values[1][0])
         if index >= len(stick.columns):
-            _fail(path, number, values[1][1], f"pin column {index} is past the last column")
+            _fail(path, number, values[1][1], f"{key} column {index} is past the last column")
         if level not in stick.levels:
-            _fail(path, number, values[2][1], f"pin level {level} is not a level")
-        stick.pins.append(Pin(name, index, level, number))
+            _fail(path, number, values[2][1], f"{key} level {level} is not a level")
+        (stick.pins if key == "pin" else stick.labels).append(Pin(name, index, level, number))
     else:
         _fail(path, number, column, f"unknown keyword '{key}'")
 
@@ -339,12 +341,13 @@ def _check(stick):
                 number, start = stick.where["met1"][level]
                 _fail(path, number, start + index, "an mcon 'm' needs li1 under it")
 
-    names = [pin.name for pin in stick.pins]
-    for pin in stick.pins:
-        if stick.planes["li1"][pin.level][pin.column] == ".":
-            _fail(path, pin.line, 1, f"pin {pin.name} is not on li1")
-        if names.count(pin.name) > 1:
-            _fail(path, pin.line, 1, f"pin {pin.name} given twice")
+    names = [pin.name for pin in stick.pins + stick.labels]
+    for word, marks in (("pin", stick.pins), ("label", stick.labels)):
+        for pin in marks:
+            if stick.planes["li1"][pin.level][pin.column] == ".":
+                _fail(path, pin.line, 1, f"{word} {pin.name} is not on li1")
+            if names.count(pin.name) > 1:
+                _fail(path, pin.line, 1, f"{word} {pin.name} given twice")
 
 
 # ---------------------------------------------------------------
@@ -404,7 +407,8 @@ def _check_double(stick):
 
     seen = set()
     for name in HALVES:
-        for pin in stick.halves[name].pins:
+        for pin in stick.halves[name].pins + stick.halves[name].labels:
             if pin.name in seen:
-                _fail(path, pin.line, 1, f"pin {pin.name} given in both halves")
+                word = "pin" if pin in stick.halves[name].pins else "label"
+                _fail(path, pin.line, 1, f"{word} {pin.name} given in both halves")
             seen.add(pin.name)
