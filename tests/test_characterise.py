@@ -257,3 +257,37 @@ def test_missing_netlist_fails(tmp_path):
     assert run.returncode == 1
     assert f"ump_c2_1 tt_025C_1v80: no netlist {tmp_path / 'ump_c2_1.spice'}" in run.stderr
     assert not out.exists()
+
+
+# ---------------------------------------------------------------
+# inner nodesets of a cell with two stored nodes
+# ---------------------------------------------------------------
+
+def test_hsc_leakage_points_set_inner_nets():
+    behaviour = characterise.load_function("ump_hsc_1")
+    corner    = characterise.load_corner("tt_025C_1v80")
+    ports     = ["WREQ", "RREQ", "VGND", "VNB", "VPB", "VPWR", "WACK", "RACK"]
+    lines     = characterise.deck(behaviour, corner, "ump_hsc_1.spice", ports, [], "/opt/pdk", "sky130A").splitlines()
+
+    assert ".nodeset v(xdut.fb)={inner_fb}" in lines
+    # the blocked write case, WREQ RREQ W R = 1 1 1 0: Wb low, Rb high, R low
+    block = lines[lines.index("* s6: leakage at WREQ=1 RREQ=1 W=1 R=0"):]
+    block = block[:block.index("op")]
+    assert "alterparam inner_wb=0" in block and "alterparam inner_rb=1.8" in block and "alterparam inner_r=0" in block
+
+
+@pytest.mark.parametrize("nodesets, message", [
+    ({"WREQ": "1"},   "nodeset 'WREQ' is no inner net"),
+    ({"x.y": "1"},    "nodeset 'x.y' is no inner net"),
+    ({"Fb": "!Q"},    "Q is no pin or state of the cell"),
+    ({"Fb": "W &"},   "cannot read"),
+])
+def test_bad_nodeset_stops(monkeypatch, nodesets, message):
+    original = characterise.Behaviour.__init__
+
+    def with_nodesets(self, cell, function):
+        original(self, cell, {**function, "nodesets": nodesets})
+
+    monkeypatch.setattr(characterise.Behaviour, "__init__", with_nodesets)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.load_function("ump_hsc_1")

@@ -80,6 +80,7 @@ def load_function(cell, root=ROOT):
     function = {key.lower(): getattr(module, key) for key in keys}
     function["extra_slews"] = list(getattr(module, "EXTRA_SLEWS", []))
     function["extra_loads"] = list(getattr(module, "EXTRA_LOADS", []))
+    function["nodesets"] = dict(getattr(module, "NODESETS", {}))
     return Behaviour(cell, function)
 
 
@@ -172,6 +173,7 @@ class Behaviour:
         self.loads    = grid(LOADS_PF, function.get("extra_loads", []), "load", cell)
         self.rows     = [self._row(text) for text in self.table]
         self.names    = self.inputs + self.states
+        self.nodesets = dict(function.get("nodesets", {}))
 
         for output, shown in self.outputs.items():
             if shown.lstrip("!") not in self.states:
@@ -190,6 +192,15 @@ class Behaviour:
                                     f"the statetable reaches {self._list(reached)}")
         for arc in self.arcs:
             self._check_arc(arc)
+        for net, text in self.nodesets.items():
+            if not re.fullmatch(r"[A-Za-z_]\w*", net) or net in self.inputs or net in self.outputs:
+                raise CharacteriseError(f"{cell}: nodeset {net!r} is no inner net of the cell")
+            for state in self.stable:
+                truth(text, self.levels(state))
+
+    def inner_levels(self, state):
+        """Level of each inner net with a nodeset, in a stable state."""
+        return {net: truth(text, self.levels(state)) for net, text in self.nodesets.items()}
 
     def _list(self, states):
         return ", ".join("".join(map(str, state)) for state in states) or "none"
@@ -510,9 +521,17 @@ def deck(behaviour, corner, netlist, ports, trials, pdk_root, pdk):
         lines.append(f"c_{node(output)} {node(output)} 0 {number(behaviour.loads[0] * 1e-12)}")
 
     # A held state keeps its output by feedback alone, so each leakage
-    # operating point starts from a nodeset at the output's stored level.
+    # operating point starts from a nodeset at the output's stored level,
+    # and at the level of each inner net the description names, where the
+    # outputs alone leave two solutions.
     for output in behaviour.outputs:
         lines.append(f".nodeset v({node(output)})={{start_{node(output)}}}")
+    if behaviour.nodesets:
+        first = behaviour.inner_levels(behaviour.stable[0])
+        lines.append(".param " + " ".join(f"inner_{node(net)}={number(first[net] * corner['vdd'])}"
+                                          for net in behaviour.nodesets))
+        for net in behaviour.nodesets:
+            lines.append(f".nodeset v(xdut.{node(net)})={{inner_{node(net)}}}")
     lines += [
         "",
         f".option {OPTIONS}",
@@ -547,6 +566,8 @@ def deck(behaviour, corner, netlist, ports, trials, pdk_root, pdk):
             lines.append(f"alterparam level_{node(pin)}={number(levels[pin] * corner['vdd'])}")
         for output in behaviour.outputs:
             lines.append(f"alterparam start_{node(output)}={number(levels[output] * corner['vdd'])}")
+        for net, level in behaviour.inner_levels(state).items():
+            lines.append(f"alterparam inner_{node(net)}={number(level * corner['vdd'])}")
         lines += ["reset", f"option gmin={LEAK_GMIN:g}", "op"]
         for port, volts in supplies.items():
             if volts:
