@@ -26,6 +26,33 @@ MODELS = {
             "assign Y = state;",
         ],
     },
+    "ump_hsc_1": {
+        "description": "handshake controller",
+        "ports":       [("WACK", "output"), ("RACK", "output"), ("WREQ", "input"), ("RREQ", "input")],
+        # a firing moves WACK up and RACK down, a return one of them back
+        "paths": [
+            ("WREQ", "WACK", ("rise", "fall")),
+            ("RREQ", "WACK", ("rise",)),
+            ("WREQ", "RACK", ("fall",)),
+            ("RREQ", "RACK", ("rise", "fall")),
+        ],
+        "body": [
+            "// keepers, settled: a firing sets both at once",
+            "reg w, r;",
+            "",
+            "always @(WREQ or RREQ)",
+            "    if (WREQ && RREQ && !w && !r) begin",
+            "        w = 1'b1;",
+            "        r = 1'b1;",
+            "    end else begin",
+            "        if (!WREQ) w = 1'b0;",
+            "        if (!RREQ) r = 1'b0;",
+            "    end",
+            "",
+            "assign WACK = w;",
+            "assign RACK = !r;",
+        ],
+    },
 }
 
 SUPPLIES = [("supply1", "VPWR"), ("supply0", "VGND"), ("supply1", "VPB"), ("supply0", "VNB")]
@@ -55,17 +82,18 @@ def delays(library, cell_name, model):
     if extra:
         raise VerilogError(f"{cell_name}: Liberty pins {', '.join(extra)} are not in the model")
 
-    # greater arc at the middle point
+    # greater arc at the middle point; a path with one edge gives that
+    # edge's delay to both, since its output never moves the other way
+    wanted = model.get("paths") or [(related, output, ("rise", "fall")) for output in outputs for related in inputs]
     paths  = []
     points = set()
-    for output in outputs:
-        for related in inputs:
-            edges = []
-            for kind in ("cell_rise", "cell_fall"):
-                found = arc_value(library, cell_name, output, related, kind)
-                edges.append(max(value for value, _, _ in found))
-                points.update((slew, load) for _, slew, load in found)
-            paths.append((related, output, *edges))
+    for related, output, kinds in wanted:
+        edges = {}
+        for edge in kinds:
+            found = arc_value(library, cell_name, output, related, f"cell_{edge}")
+            edges[edge] = max(value for value, _, _ in found)
+            points.update((slew, load) for _, slew, load in found)
+        paths.append((related, output, edges.get("rise", edges.get("fall")), edges.get("fall", edges.get("rise"))))
     if len(points) != 1:
         raise VerilogError(f"{cell_name}: tables differ in their middle point {sorted(points)}")
     slew, load = points.pop()
