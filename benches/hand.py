@@ -96,7 +96,7 @@ def read_netlist(path=EXTRACTED, cell=CELL):
             model  = words[5]
             if model not in (NFET, PFET):
                 raise HandError(f"{where}: model {model} is not {NFET} or {PFET}")
-            missing = [name for name in ("ad", "as") if name not in params]
+            missing = [name for name in ("ad", "as", "w") if name not in params]
             if missing:
                 raise HandError(f"{where}: device {words[0]} has no {' or '.join(missing)}")
             devices.append({
@@ -106,6 +106,7 @@ def read_netlist(path=EXTRACTED, cell=CELL):
                 "type":   "n" if model == NFET else "p",
                 "ad":     value(params["ad"], where),
                 "as":     value(params["as"], where),
+                "w":      value(params["w"], where),
             })
         else:
             raise HandError(f"{where}: cannot read {line.strip()!r}")

@@ -18,32 +18,15 @@ CELL    = "ump_hsc_1"
 
 sys.path.insert(0, str(ROOT))
 from benches import spice
+from benches.hsc_protocol import timing
 from benches.spice import SpiceError
 from umpirecells import netlist, protocol
 
 LOAD = 10e-15
 RAIL = 0.10
 
-# A firing is the slowest move. Its longest path runs seven stages
-# (request, Fb, F, Rb, R, RACK, Fb and back to F), and the write side
-# (F, Wb, WACK, Wbb) runs beside it. Each supply's stage budget lies a
-# fifth to a half above the cell's slowest stage there, about 0.10 ns
-# at tt 1.8 V, 0.17 ns at ss 1.6 V and 0.25 us at tt 0.6 V. At 0.6 V
-# the ss corner at 100 C is faster (0.10 us), because the hot
-# subthreshold current is larger. Every move must settle within seven
-# stages, edges come four firings (28 stages) apart, and each ramp
-# takes two stages, as from a driving gate. The acknowledges are
+# Steps come from the bench's stage budgets. Here the acknowledges are
 # sampled half a step after each edge and again just before the next.
-STAGES  = 7
-FIRINGS = 4
-RAMP    = 2
-
-# supply   stage budget (s)   step
-STAGE = {
-    1.80:  0.15e-9,         # 4.2 ns
-    1.60:  0.25e-9,         # 7.0 ns
-    0.60:  0.30e-6,         # 8.4 us
-}
 
 # corner          process  temp (C)  supply (V)
 CORNERS = {
@@ -66,11 +49,6 @@ RESET_NODES = {
 }
 
 WORKERS = 4
-
-
-def timing(vdd):
-    stage = STAGE[vdd]
-    return {"stage": stage, "step": FIRINGS * STAGES * stage, "slew": RAMP * stage, "budget": STAGES * stage}
 
 
 def on_rail(value, level, vdd):

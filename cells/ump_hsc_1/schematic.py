@@ -54,63 +54,67 @@ class ump_hsc_1:
     WACK = h.Output()
     RACK = h.Output()
 
-    F, Fb, R, Rb, Wb, Wbb, fa, fb, fc, nu, nv, pu, pv, ra, rp, wa, wp = h.Signals(17)
+    F, Fb, Pb, Qb, R, Rb, Wb, Wbb, nu, nv, pu, pv, ra, rp, wa, wp, x, y = h.Signals(18)
 
-    # firing node, pull-down
-    MN0  = nfet(0.55)(d=nu,   g=Wbb,  s=fa,   b=VNB)
-    MN1  = nfet(0.55)(d=fa,   g=WREQ, s=Fb,   b=VNB)
-    MN2  = nfet(0.55)(d=Fb,   g=RREQ, s=fb,   b=VNB)
-    MN3  = nfet(0.55)(d=fb,   g=RACK, s=nv,   b=VNB)
-    MN4  = nfet(0.55)(d=nv,   g=F,    s=VGND, b=VNB)
-    MN5  = nfet(0.55)(d=VGND, g=F,    s=nu,   b=VNB)
-    MN6  = nfet(0.55)(d=nu,   g=RACK, s=fc,   b=VNB)
-    MN7  = nfet(0.55)(d=fc,   g=RREQ, s=VGND, b=VNB)
+    # Pb = !(WREQ & Wbb)
+    MN0  = nfet(0.60)(d=Pb,   g=Wbb,  s=x,    b=VNB)
+    MN1  = nfet(0.60)(d=x,    g=WREQ, s=VGND, b=VNB)
+    MP0  = pfet(0.64)(d=Pb,   g=Wbb,  s=VPWR, b=VPB)
+    MP1  = pfet(0.64)(d=VPWR, g=WREQ, s=Pb,   b=VPB)
 
-    # firing node, pull-up
-    MP0  = pfet(0.42)(d=pu,   g=Wbb,  s=Fb,   b=VPB)
-    MP1  = pfet(0.42)(d=Fb,   g=WREQ, s=pu,   b=VPB)
-    MP2  = pfet(0.42)(d=pu,   g=RREQ, s=VPWR, b=VPB)
-    MP3  = pfet(0.42)(d=VPWR, g=RACK, s=pu,   b=VPB)
-    MP4  = pfet(0.42)(d=pu,   g=F,    s=VPWR, b=VPB)
-    MP5  = pfet(0.42)(d=VPWR, g=F,    s=pv,   b=VPB)
-    MP6  = pfet(0.42)(d=pv,   g=RACK, s=Fb,   b=VPB)
-    MP7  = pfet(0.42)(d=Fb,   g=RREQ, s=pv,   b=VPB)
+    # Qb = !(RREQ & RACK)
+    MN2  = nfet(0.60)(d=Qb,   g=RREQ, s=y,    b=VNB)
+    MN3  = nfet(0.60)(d=y,    g=RACK, s=VGND, b=VNB)
+    MP2  = pfet(0.64)(d=VPWR, g=RREQ, s=Qb,   b=VPB)
+    MP3  = pfet(0.64)(d=Qb,   g=RACK, s=VPWR, b=VPB)
 
-    # F
-    MN8  = nfet(0.55)(d=F,    g=Fb,   s=VGND, b=VNB)
-    MP8  = pfet(0.84)(d=F,    g=Fb,   s=VPWR, b=VPB)
+    # C-element, F = !maj(Pb, Qb, Fb)
+    MN4  = nfet(0.60)(d=F,    g=Pb,   s=nu,   b=VNB)
+    MN5  = nfet(0.60)(d=F,    g=Qb,   s=nv,   b=VNB)
+    MN6  = nfet(0.60)(d=nv,   g=Fb,   s=VGND, b=VNB)
+    MN7  = nfet(0.60)(d=VGND, g=Fb,   s=nu,   b=VNB)
+    MN8  = nfet(0.60)(d=nu,   g=Qb,   s=VGND, b=VNB)
+    MP4  = pfet(0.64)(d=F,    g=Pb,   s=pu,   b=VPB)
+    MP5  = pfet(0.64)(d=F,    g=Qb,   s=pv,   b=VPB)
+    MP6  = pfet(0.64)(d=pv,   g=Fb,   s=VPWR, b=VPB)
+    MP7  = pfet(0.64)(d=VPWR, g=Fb,   s=pu,   b=VPB)
+    MP8  = pfet(0.64)(d=pu,   g=Qb,   s=VPWR, b=VPB)
+
+    # Fb
+    MN9  = nfet(0.60)(d=Fb,   g=F,    s=VGND, b=VNB)
+    MP9  = pfet(0.64)(d=Fb,   g=F,    s=VPWR, b=VPB)
 
     # write keeper, Wb = !(WREQ & (WACK | F))
-    MN9  = nfet(0.55)(d=Wb,   g=WREQ, s=wa,   b=VNB)
-    MN10 = nfet(0.55)(d=wa,   g=WACK, s=VGND, b=VNB)
-    MN11 = nfet(0.55)(d=VGND, g=F,    s=wa,   b=VNB)
-    MP9  = pfet(0.64)(d=Wb,   g=WREQ, s=VPWR, b=VPB)
-    MP10 = pfet(0.42)(d=Wb,   g=WACK, s=wp,   b=VPB)
-    MP11 = pfet(0.42)(d=wp,   g=F,    s=VPWR, b=VPB)
+    MN10 = nfet(0.60)(d=Wb,   g=WREQ, s=wa,   b=VNB)
+    MN11 = nfet(0.60)(d=wa,   g=WACK, s=VGND, b=VNB)
+    MN12 = nfet(0.60)(d=VGND, g=F,    s=wa,   b=VNB)
+    MP10 = pfet(0.64)(d=Wb,   g=WREQ, s=VPWR, b=VPB)
+    MP11 = pfet(0.64)(d=Wb,   g=WACK, s=wp,   b=VPB)
+    MP12 = pfet(0.64)(d=wp,   g=F,    s=VPWR, b=VPB)
 
     # WACK, drive 1
-    MN12 = nfet(0.65)(d=WACK, g=Wb,   s=VGND, b=VNB)
-    MP12 = pfet(1.00)(d=WACK, g=Wb,   s=VPWR, b=VPB)
+    MN13 = nfet(0.65)(d=WACK, g=Wb,   s=VGND, b=VNB)
+    MP13 = pfet(1.00)(d=WACK, g=Wb,   s=VPWR, b=VPB)
 
-    # Wbb, the write side as the F gate sees it
-    MN13 = nfet(0.42)(d=Wbb,  g=WACK, s=VGND, b=VNB)
-    MP13 = pfet(0.42)(d=Wbb,  g=WACK, s=VPWR, b=VPB)
+    # Wbb, the write side as the NAND gate sees it
+    MN14 = nfet(0.60)(d=Wbb,  g=WACK, s=VGND, b=VNB)
+    MP14 = pfet(0.64)(d=Wbb,  g=WACK, s=VPWR, b=VPB)
 
     # read keeper, Rb = !(RREQ & (R | F))
-    MN14 = nfet(0.55)(d=Rb,   g=RREQ, s=ra,   b=VNB)
-    MN15 = nfet(0.55)(d=ra,   g=R,    s=VGND, b=VNB)
-    MN16 = nfet(0.55)(d=VGND, g=F,    s=ra,   b=VNB)
-    MP14 = pfet(0.64)(d=Rb,   g=RREQ, s=VPWR, b=VPB)
-    MP15 = pfet(0.42)(d=Rb,   g=R,    s=rp,   b=VPB)
-    MP16 = pfet(0.42)(d=rp,   g=F,    s=VPWR, b=VPB)
+    MN15 = nfet(0.60)(d=Rb,   g=RREQ, s=ra,   b=VNB)
+    MN16 = nfet(0.60)(d=ra,   g=R,    s=VGND, b=VNB)
+    MN17 = nfet(0.60)(d=VGND, g=F,    s=ra,   b=VNB)
+    MP15 = pfet(0.64)(d=Rb,   g=RREQ, s=VPWR, b=VPB)
+    MP16 = pfet(0.64)(d=Rb,   g=R,    s=rp,   b=VPB)
+    MP17 = pfet(0.64)(d=rp,   g=F,    s=VPWR, b=VPB)
 
     # R
-    MN17 = nfet(0.42)(d=R,    g=Rb,   s=VGND, b=VNB)
-    MP17 = pfet(0.64)(d=R,    g=Rb,   s=VPWR, b=VPB)
+    MN18 = nfet(0.60)(d=R,    g=Rb,   s=VGND, b=VNB)
+    MP18 = pfet(0.64)(d=R,    g=Rb,   s=VPWR, b=VPB)
 
     # RACK, drive 1
-    MN18 = nfet(0.65)(d=RACK, g=R,    s=VGND, b=VNB)
-    MP18 = pfet(1.00)(d=RACK, g=R,    s=VPWR, b=VPB)
+    MN19 = nfet(0.65)(d=RACK, g=R,    s=VGND, b=VNB)
+    MP19 = pfet(1.00)(d=RACK, g=R,    s=VPWR, b=VPB)
 
 if __name__ == "__main__":
     sys.exit(netlist.hdl21_main(ump_hsc_1))
