@@ -5,7 +5,9 @@
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-CELLS   := ump_c2_1
+CELLS   := ump_c2_1 ump_hsc_1
+# cells with Liberty, Verilog and a datasheet so far
+CHARACTERISED := ump_c2_1
 CONFIG  := signoff/umpirecells.toml
 
 BUILD   := build
@@ -15,7 +17,7 @@ LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
 
 CORNERS   := tt_025C_1v80 ss_100C_1v60
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
-RESULTS   := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/%/$(corner)/result.json))
+RESULTS   := $(foreach corner,$(CORNERS),$(CHARACTERISED:%=$(BUILD)/char/%/$(corner)/result.json))
 LIBS      := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/umpirecells__$(corner).lib)
 
 DRAWING := umpirecells/rules.py umpirecells/stick.py umpirecells/compile.py
@@ -78,7 +80,7 @@ $(patsubst %,$(BUILD)/char/\%/%/result.json,$(CORNERS)): $(BUILD)/extracted/%.sp
 
 $(LIBS): $(RESULTS) $(GDS) umpirecells/liberty.py | $(PYTHON)
 	$(PYTHON) -m umpirecells.liberty --corner $(notdir $(@D)) --out $@ \
-		$(CELLS:%=$(BUILD)/char/%/$(notdir $(@D))/result.json)
+		$(CHARACTERISED:%=$(BUILD)/char/%/$(notdir $(@D))/result.json)
 
 # ---------------------------------------------------------------
 # routed block
@@ -96,7 +98,8 @@ block: $(BLOCK)/6_final.odb
 
 # The flow reads the committed LEF and Liberty, which sign-off holds
 # equal to the rebuilt ones, and the GDS as now drawn.
-$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) lef/ump_c2_1.lef lib/umpirecells__tt_025C_1v80.lib | $(PYTHON)
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) lef/ump_c2_1.lef lef/ump_hsc_1.lef lib/umpirecells__tt_025C_1v80.lib \
+		| $(PYTHON)
 	rm -rf $(BLOCK)/flow
 	mkdir -p $(BLOCK)/flow
 	cd $(BLOCK)/flow && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
@@ -139,6 +142,7 @@ unit: | $(PYTHON)
 signoff: all
 	signoff run $(CONFIG)
 
+
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "  none"
@@ -152,7 +156,7 @@ clean:
 # ---------------------------------------------------------------
 
 TYPICAL := $(BUILD)/lib/tt_025C_1v80/umpirecells__tt_025C_1v80.lib
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
 
 .PHONY: verilog
 
@@ -168,32 +172,36 @@ $(BUILD)/verilog/%.v: $(TYPICAL) umpirecells/verilog.py umpirecells/libread.py |
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT   ?= /opt/pdk
 RUN        ?= datasheet@$(shell git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)
-BENCH      := benches/kit_compare.sp
-COMPARE    := $(BUILD)/signoff/umpirecells.sim.kit_compare/spec/values.csv
 KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-DATASHEETS := $(CELLS:%=$(BUILD)/doc/cells/%.md)
-FIGURES    := $(CELLS:%=$(BUILD)/doc/cells/%.figures)
-PICTURES   := $(CELLS:%=$(BUILD)/doc/cells/%.png)
+
+# kit comparison bench of each characterised cell
+KIT_BENCH.ump_c2_1  := kit_compare
+KIT_BENCH.ump_hsc_1 := hsc_kit_compare
+VALUES      = $(BUILD)/signoff/umpirecells.sim.$(KIT_BENCH.$1)/spec/values.csv
+COMPARE    := $(foreach cell,$(CHARACTERISED),$(call VALUES,$(cell)))
+DATASHEETS := $(CHARACTERISED:%=$(BUILD)/doc/cells/%.md)
+FIGURES    := $(CHARACTERISED:%=$(BUILD)/doc/cells/%.figures)
+PICTURES   := $(CHARACTERISED:%=$(BUILD)/doc/cells/%.png)
 
 .PHONY: datasheet
 
 datasheet: $(DATASHEETS) $(FIGURES) $(PICTURES)
 
-# ump_c2_1 against maj3_1 with its output fed back, both extracted
-$(COMPARE): $(LIBS) $(BENCH) $(CONFIG)
-	signoff sim $(CONFIG) kit_compare
+# each cell against its kit build, the cell extracted
+$(BUILD)/signoff/umpirecells.sim.%/spec/values.csv: $(LIBS) benches/%.sp $(CONFIG)
+	signoff sim $(CONFIG) $*
 
 $(BUILD)/doc/cells/%.png: $(BUILD)/gds/%.gds umpirecells/render.py
 	@echo "render: $*"
 	@PYTHONPATH=. $(KLAYOUT_PYTHON) -m umpirecells.render $< $@
 
 # one run writes the page and the list of figures it prints
-$(BUILD)/doc/cells/%.md $(BUILD)/doc/cells/%.figures: $(LIBS) $(COMPARE) $(BENCH) $(KIT_LIB) $(BUILD)/lef/%.lef \
-		cdl/%.cdl cells/%/description.md cells/%/function.py cells/%/circuit.py \
-		umpirecells/datasheet.py umpirecells/libread.py | $(PYTHON)
+$(BUILD)/doc/cells/%.md $(BUILD)/doc/cells/%.figures: $(LIBS) $$(call VALUES,$$*) benches/$$(KIT_BENCH.$$*).sp \
+		$(KIT_LIB) $(BUILD)/lef/%.lef cdl/%.cdl cells/%/description.md cells/%/function.py cells/%/circuit.py \
+		cells/%/page.py umpirecells/datasheet.py umpirecells/libread.py umpirecells/protocol.py | $(PYTHON)
 	@echo "datasheet: $* ($(RUN))"
-	@$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(COMPARE) \
-		--lef $(BUILD)/lef/$*.lef --cdl cdl/$*.cdl --bench $(BENCH) --kit-lib $(KIT_LIB) \
+	@$(PYTHON) -m umpirecells.datasheet $* --run $(RUN) --libs $(LIBS) --compare $(call VALUES,$*) \
+		--lef $(BUILD)/lef/$*.lef --cdl cdl/$*.cdl --bench benches/$(KIT_BENCH.$*).sp --kit-lib $(KIT_LIB) \
 		--picture $*.png --out $(BUILD)/doc/cells/$*.md --figures $(BUILD)/doc/cells/$*.figures
 
 # ---------------------------------------------------------------

@@ -26,10 +26,11 @@ minor      2      DR-12, DR-13
 
 The first cell, ump_c2_1, is drawn, characterised at both corners and placed
 in the first routed block, which runs its challenge register from a clock port.
-The tests of DR-5, DR-10, DR-12 and DR-13 exist, the last three in part. All
-other tests wait for a later cell or issue, which is named in the status column
-of section 3. Each later issue updates this table as it adds the tests of its
-findings.
+The HSC's protocol model and its circuit exist, and ump_hsc_1 is drawn. The
+tests of DR-5, DR-10, DR-12 and DR-13 exist, the last three in part, and DR-1,
+DR-15 and DR-17 have their model tests. All other tests wait for a later cell
+or issue, which is named in the status column of section 3. Each later issue
+updates this table as it adds the tests of its findings.
 
 3. Findings and Coverage
 ========================
@@ -53,7 +54,7 @@ test exists yet.
      - From WREQ = RREQ = 1, WACK = 0 and RACK = 1, a half-fired code of a two-node HSC equals a keeper-blocked one. RACK carries about 40 fF of LFSR clock load against about 2 fF on WACK, so WACK wins at ss, RACK is restored high and the pipeline deadlocks.
      - A third stored node F that both keepers follow. The protocol model moves one signal at a time and reaches 19 states with no disabled transition (plan, sections 2.1 and 2.2).
      - Protocol-model unit test that flags the two-node equations and passes the three-node ones. hsc_protocol at both corners with 2 fF on one acknowledge and the largest Liberty load on the other, both ways round.
-     - Not built yet, waits for the HSC.
+     - Model built. tests/test_protocol.py reports both disabled moves of the two-node equations at WREQ = RREQ = 1, W = R = 0, finds 19 states with no disabled move and no shared code for the three-node ones, and shows that a code without F joins the half-fired state with the blocked one. tests/test_hsc_schematic.py runs the schematic of ump_hsc_1 through every legal order at tt, ss and 0.6 V. hsc_protocol waits for the extracted cell.
    * - DR-2
      - major
      - A keeper with its feedback cut leaks about 2 pA onto 3 to 5 fF and holds its node for hundreds of microseconds. A protocol bench stepping every few nanoseconds sees correct acknowledges and hsc_protocol_misses stays 0.
@@ -137,7 +138,7 @@ test exists yet.
      - With WREQ = 0 and RREQ = 1 the equations reduce to F' = F & !R, so a power-up F = 1 sets R and RACK falls with no write. Six of the eight power-up codes end set when a request is high, and the phantom handshake shifts the comparison by index by one.
      - The block reset holds all requests low until the supply is stable, and the model checks power-up from all 32 starting states (plan, sections 2.1 and 6).
      - Protocol-model unit test over the 32 states. block_run started with each HSC forced into each of its 8 codes under reset, at both corners, giving 100 completions with aligned indices.
-     - Not built yet, waits for the HSC and the routed block.
+     - Model built. tests/test_protocol.py settles all 32 codes, clears every one with both requests low, and finds 6 of 8 codes set with one request high. block_run waits for the routed block.
    * - DR-16
      - major
      - With R2 of the mutex tied to R1, all races give the same grant at tt and ss. Completions, misses, response match and hold all pass, and the routed race rows refuse identical samples, which a fault copy does not count as a catch.
@@ -149,7 +150,7 @@ test exists yet.
      - Signoff applies a statetable once for each input change. A table written from the three-node equations goes from (F W R) = (0 0 0) to (1 0 0) on a firing and predicts WACK = 0 and RACK = 1, while the circuit settles at (0 1 1), so a correct cell fails the logic check.
      - The statetable gives settled next states of W and R only, since F is 0 in all stable states (plan, section 2.2).
      - Unit test applying the table once to each of the 16 single-input changes from the 8 stable states against the model, then ``signoff run --only logic,liberty,arcs`` on ump_hsc_1 at both corners.
-     - Not built yet, waits for the HSC.
+     - Table built. tests/test_hsc_function.py applies it once to all 16 changes against the model and fails a table that never fires. The logic, liberty and arcs checks wait for the characterisation of ump_hsc_1.
    * - DR-18
      - major
      - With five or six faults on two cores, each copy gets one core. A replay of block_run (2 samples of about 820 ns) takes 5 to 16 minutes, so the faults stage takes 8 to 18 minutes against 6 budgeted and CI comes to 52 to 65 minutes.
@@ -229,3 +230,91 @@ their benches exist. SR-2's rule was replaced by RR-1 of the third review.
        delays the response flop's clock by a kit delay chain of at least
        1.5 ns at ss (RR-2).
      - Not built yet, waits for the block. The row is on signoff/pending.
+
+6. Third Review Cases
+=====================
+
+A reviewer who had no part in the plan read the second review's fixes, the
+locked rows and the first work items of the HSC and the mutex, and the plan's
+protocol model was run on the block's wiring. The six cases below were taken
+into the plan. Their status follows the parts that carry them.
+
+.. list-table:: Third review cases
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - RR-1
+     - In the reference wiring, stage 1's firing clocks the LFSR and drops
+       RACK, and the race is launched only after the delay's fall, the
+       return through both stages and the delay's rise. A check of the
+       launching edge alone fails this correct block and would force a chain
+       1.8 times half the stage delay.
+     - The plan states the reference wiring, and ``make sta`` times the whole
+       path from the LFSR's clock edge to the launch, with the loops broken
+       at stated places, against the clock-to-select path. SR-2's one-edge
+       wiring stays as a unit test that must fail.
+     - ``make sta`` at ss on the routed block, and its unit test of the
+       one-edge wiring.
+     - Not built yet, waits for make sta and the block.
+   * - RR-2
+     - Stage 1 fires only after stage 2's capture, and the clock buffers and
+       clock-to-output delay come before any select moves, so
+       block_capture_hold reads about +1.2 ns. Feeding stage 1 from stage 2's
+       firing moves that by one buffer, so that planted case passes the row.
+     - The planted case is the response flop's clock delayed by a kit delay
+       chain of at least 1.5 ns at ss, which block_capture_hold sees.
+     - The planted case fails block_capture_hold at ss, and the clean block
+       passes it.
+     - Not built yet, waits for the block.
+   * - RR-3
+     - The handshake core has no clock buffers, select flops or response
+       flop, so the select edges are sources placed by the bench, and
+       block_select_margin reads +200 ps where the real margin is -400 ps.
+       block_capture_hold has no flop to measure.
+     - The block_run cut adds the local clock buffers, the eight select flops
+       and the response flop, about 250 transistors.
+     - block_run's stage time under ``taskset -c 0,1``, and the select and
+       capture figures read from flop pins.
+     - Not built yet, waits for the block.
+   * - RR-4
+     - Routing detours of +6 ps after stage 1 on the top net and -6 ps after
+       stage 3 on the bottom net give zero skew for all zeros, all ones and
+       last-crossed, while crossing only stage 2 gives -12 ps for a quarter of
+       the challenges.
+     - The race benches sum the segment delays measured at every stage
+       output for all 256 challenges and print the largest magnitude. Locked
+       stretch rows print it with the spread, and a goal holds their ratio
+       below 1, entered with the race line bench.
+     - The goal on the cell line and the routed line, and a unit test of the
+       segment sum against a direct simulation of one mixed challenge.
+     - Not built yet, waits for the race line.
+   * - RR-5
+     - With a whole check such as ``umpirecells:liberty`` open while a cell is
+       added, a regression that drops an arc of a finished cell fails only an
+       item under the broad row, and CI ends OPEN with exit 0.
+     - The locked rows are named by cell (``umpirecells:liberty:CELL/*``),
+       with ``umpirecells:liberty:*/listed`` for a cell not yet in the Liberty
+       files, and faults by name.
+     - ``signoff run`` on each landing, where a regression in a finished cell
+       fails.
+     - Built. signoff/pending names its rows by cell and fault, and holds
+       only the rows of cells that are listed in the configuration and not
+       yet characterised.
+   * - RR-6
+     - With the two HSC stages closed into a ring and every request low in
+       reset, both write sides rest full and both read requests low after
+       release, so neither stage fires. The protocol model deadlocked from
+       every one of 300 random starts.
+     - The two stages form an open pipeline whose outer handshakes are the
+       block's ports, driven by a four-phase producer and consumer.
+     - A protocol-model unit test of the block from reset, live in the order
+       race, stage 2, stage 1, and the ring reported as deadlocked.
+     - Built. tests/test_protocol.py explores every interleaving of the
+       block from every power-up state under reset. The pipeline has no dead
+       state and its events come round as race, stage 2, stage 1; the ring's
+       every path ends dead.

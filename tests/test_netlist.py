@@ -10,7 +10,7 @@ import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CDL   = ROOT / "cdl" / "ump_c2_1.cdl"
+CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/circuit.py"))
 
 sys.path.insert(0, str(ROOT))
 from umpirecells import netlist
@@ -21,21 +21,27 @@ from umpirecells.netlist import NetlistError
 # committed view
 # ---------------------------------------------------------------
 
-def test_plain_matches_committed(tmp_path):
-    out  = tmp_path / "ump_c2_1.cdl"
-    used = netlist.build("ump_c2_1", out, "plain", report=tmp_path / "netlist.txt")
+def test_every_circuit_has_a_view():
+    assert CELLS == sorted(path.stem for path in (ROOT / "cdl").glob("*.cdl"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_plain_matches_committed(tmp_path, cell):
+    out  = tmp_path / f"{cell}.cdl"
+    used = netlist.build(cell, out, "plain", report=tmp_path / "netlist.txt")
 
     assert used == "plain"
-    assert out.read_text().split() == CDL.read_text().split()
+    assert out.read_text().split() == (ROOT / "cdl" / f"{cell}.cdl").read_text().split()
 
 
 @pytest.mark.skipif(not (ROOT / netlist.VENV_PYTHON).exists(), reason="Hdl21 venv not built")
-def test_hdl21_matches_committed(tmp_path):
-    out  = tmp_path / "ump_c2_1.cdl"
-    used = netlist.build("ump_c2_1", out, "hdl21", report=tmp_path / "netlist.txt")
+@pytest.mark.parametrize("cell", CELLS)
+def test_hdl21_matches_committed(tmp_path, cell):
+    out  = tmp_path / f"{cell}.cdl"
+    used = netlist.build(cell, out, "hdl21", report=tmp_path / "netlist.txt")
 
     assert used == "hdl21"
-    assert out.read_text().split() == CDL.read_text().split()
+    assert out.read_text().split() == (ROOT / "cdl" / f"{cell}.cdl").read_text().split()
 
 
 def test_report_keeps_one_line_per_cell(tmp_path):

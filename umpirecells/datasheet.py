@@ -3,13 +3,17 @@
 # ---------------------------------------------------------------
 
 import argparse
+import ast
 import csv
 import importlib.util
 import math
 import re
 import sys
+from collections import Counter
+from itertools import product
 from pathlib import Path
 
+from umpirecells import protocol, rules
 from umpirecells.libread import (LibertyReadError, arc_value, find_cell, find_pin, parse_liberty,
                                  read_liberty, units)
 
@@ -20,8 +24,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS     = ("tt_025C_1v80", "ss_100C_1v60")
 POINT       = (0.1223, 0.0089)     # slew (ns), load (pF) of the switching tables
 KIT_CELL    = "sky130_fd_sc_hd__maj3_1"
-SITE_WIDTH  = 0.46                 # unithd, um
-ROW_HEIGHT  = 2.72
+KIT_PREFIX  = "sky130_fd_sc_hd__"
+SITE_WIDTH  = rules.SITE_WIDTH_UM
+ROW_HEIGHT  = rules.SINGLE_HEIGHT
+SITES       = {"unithd": ("single", 1), "unithddbl": ("double", 2)}     # height name, rows
 MODEL_STEM  = "sky130_fd_pr__"
 TRANSISTOR  = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
@@ -33,6 +39,10 @@ THRESHOLDS  = {
     "slew_lower":  ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
     "slew_upper":  ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
 }
+
+# A number in prose, and a citation's section numbers, which are no figures
+NUMBER   = re.compile(r"(?<![\w.@])-?\d+(?:\.\d+)?(?!\.?\w)")
+CITATION = re.compile(r"\bsections? \d+(?:\.\d+)*(?:(?:, | and | or )\d+(?:\.\d+)*)*")
 
 
 class DatasheetError(Exception):
@@ -130,12 +140,74 @@ def description(path):
     return blocks[0], " ".join(blocks[1].split())
 
 
-def lef_size(path, cell):
+def unsourced(text, where):
+    # prose is copied as written, so it must carry no figure of its own
+    found = NUMBER.findall(CITATION.sub("", text))
+    if found:
+        raise DatasheetError(f"datasheet: {where} prints {', '.join(found)}, which no source of the page computes")
+    return text
+
+
+class Prose:
+    """The description's heading, opening and sections, by title."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.heading, self.opening = description(path)
+        found, title = {}, None
+        for line in self.path.read_text().splitlines():
+            if line.startswith("## "):
+                title = re.sub(r"^[\d.]+\s+", "", line[3:].strip())
+                if title in found:
+                    raise DatasheetError(f"datasheet: {self.path} has two sections {title}")
+                found[title] = []
+            elif title is not None:
+                found[title].append(line)
+        self.sections = {title: "\n".join(lines).strip() for title, lines in found.items()}
+
+    def __getitem__(self, title):
+        if title not in self.sections:
+            raise DatasheetError(f"datasheet: {self.path} has no section {title}")
+        return unsourced(self.sections[title], f"{self.path} section {title}")
+
+
+def markdown_table(text, where):
+    """Line span and rows, keyed by the header, of the one table in text."""
+    lines = text.splitlines()
+    inside = [number for number, line in enumerate(lines) if line.startswith("|")]
+    if not inside:
+        raise DatasheetError(f"datasheet: {where} has no table")
+    first, last = inside[0], inside[-1]
+    if inside != list(range(first, last + 1)):
+        raise DatasheetError(f"datasheet: {where} has more than one table")
+    if last - first < 2 or not re.fullmatch(r"\|[-:| ]+\|", lines[first + 1].strip()):
+        raise DatasheetError(f"datasheet: {where} has a table with no header, rule and rows")
+
+    def cells(line):
+        return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+    header = cells(lines[first])
+    rows = []
+    for line in lines[first + 2:last + 1]:
+        found = cells(line)
+        if len(found) != len(header):
+            raise DatasheetError(f"datasheet: {where}: {line.strip()!r} has {len(found)} cells, the header {len(header)}")
+        rows.append(dict(zip(header, found)))
+    return (first, last + 1), rows
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("-" * (len(name) + 2) for name in header) + "|"]
+    return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in rows])
+
+
+def _macro(path, cell):
+    """Words of each line inside the cell's MACRO, with its line number."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"datasheet: no LEF {path}")
 
-    inside, macros, sizes = False, 0, []
+    inside, macros, found = False, 0, []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if words[:1] == ["MACRO"]:
@@ -145,21 +217,44 @@ def lef_size(path, cell):
             macros += inside
         elif inside and words == ["END", cell]:
             inside = False
-        elif inside and words[:1] == ["SIZE"]:
-            width, height = (_finite(words[1]), _finite(words[3])) if len(words) == 5 else (None, None)
-            if words[2:3] != ["BY"] or words[4:] != [";"] or width is None or height is None:
-                raise DatasheetError(f"datasheet: {path}:{number}: cannot read {line.strip()!r}")
-            sizes.append((width, height))
+        elif inside:
+            found.append((number, line, words))
 
     if macros != 1:
         raise DatasheetError(f"datasheet: {path} has {macros} MACRO {cell}, not one")
     if inside:
         raise DatasheetError(f"datasheet: {path} has no END {cell}")
+    return found
+
+
+def lef_size(path, cell):
+    sizes = []
+    for number, line, words in _macro(path, cell):
+        if words[:1] == ["SIZE"]:
+            width, height = (_finite(words[1]), _finite(words[3])) if len(words) == 5 else (None, None)
+            if words[2:3] != ["BY"] or words[4:] != [";"] or width is None or height is None:
+                raise DatasheetError(f"datasheet: {path}:{number}: cannot read {line.strip()!r}")
+            sizes.append((width, height))
+
     if len(sizes) != 1:
         raise DatasheetError(f"datasheet: {path} has {len(sizes)} SIZE lines for {cell}, not one")
     if min(sizes[0]) <= 0:
         raise DatasheetError(f"datasheet: {path} SIZE of {cell} is not positive")
     return sizes[0]
+
+
+def lef_site(path, cell):
+    sites = []
+    for number, line, words in _macro(path, cell):
+        if words[:1] == ["SITE"]:
+            if len(words) != 3 or words[2] != ";":
+                raise DatasheetError(f"datasheet: {path}:{number}: cannot read {line.strip()!r}")
+            sites.append(words[1])
+    if len(sites) != 1:
+        raise DatasheetError(f"datasheet: {path} has {len(sites)} SITE lines for {cell}, not one")
+    if sites[0] not in SITES:
+        raise DatasheetError(f"datasheet: {path} places {cell} on site {sites[0]}, neither {' nor '.join(SITES)}")
+    return sites[0]
 
 
 def _transistor(words, where):
@@ -174,11 +269,12 @@ def _transistor(words, where):
     width, length = _finite(sizes["w"]), _finite(sizes["l"])
     if width is None or length is None or width <= 0 or length <= 0:
         raise DatasheetError(f"datasheet: {where}: {nodes[0]} has w={sizes['w']} l={sizes['l']}, not positive microns")
-    return nodes[5][len(MODEL_STEM):], width, length
+    return dict(zip(("name", "drain", "gate", "source", "body"), nodes[:5]),
+                model=nodes[5][len(MODEL_STEM):], w=width, l=length)
 
 
-def cdl_devices(path, cell):
-    """(model, w um, l um) of each transistor of the cell's .SUBCKT."""
+def cdl_records(path, cell):
+    """Name, nets, model, w um and l um of each transistor of the cell's .SUBCKT."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"datasheet: no CDL {path}")
@@ -208,6 +304,15 @@ def cdl_devices(path, cell):
     return devices
 
 
+def cdl_sizes(devices):
+    return [(device["model"], device["w"], device["l"]) for device in devices]
+
+
+def cdl_devices(path, cell):
+    """(model, w um, l um) of each transistor of the cell's .SUBCKT."""
+    return cdl_sizes(cdl_records(path, cell))
+
+
 PARAM = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}'=]+)")
 
 
@@ -218,13 +323,18 @@ def spice_number(text, where):
     return float(match[1]) * SPICE_SCALE[match[2].lower()]
 
 
-def bench_point(path):
-    """Input slew (s) and load (F) of the bench's own .param lines."""
+def bench_point(path, build=None):
+    """Input slew (s) and load (F) of the bench's own .param lines.
+
+    The bench must hold exactly the kit cells of the build, each as
+    often as the build counts it.
+    """
+    build = build or {KIT_CELL: 1}
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"datasheet: no bench {path}")
 
-    params, kit = {}, False
+    params, kit = {}, Counter()
     for number, line in statements(path):
         text  = re.split(r"[;$]", line)[0]
         words = text.split()
@@ -241,11 +351,18 @@ def bench_point(path):
                     raise DatasheetError(f"datasheet: {path}:{number}: .param {match[1]} is set twice")
                 params[match[1].lower()] = (match[2], f"{path}:{number}: .param {match[1]}")
                 position = match.end()
-        elif words[0][0] in "xX" and KIT_CELL in words[1:]:
-            kit = True
+        elif words[0][0] in "xX":
+            kit.update(word for word in words[1:] if word.startswith(KIT_PREFIX))
 
-    if not kit:
-        raise DatasheetError(f"datasheet: {path} has no instance of {KIT_CELL}")
+    for cell, count in build.items():
+        if not kit[cell]:
+            raise DatasheetError(f"datasheet: {path} has no instance of {cell}")
+        if kit[cell] != count:
+            raise DatasheetError(f"datasheet: {path} has {kit[cell]} instances of {cell}, the kit build {count}")
+    extra = sorted(set(kit) - set(build))
+    if extra:
+        raise DatasheetError(f"datasheet: {path} has instances of {', '.join(extra)}, which the kit build does not list")
+
     point = []
     for name in ("slew", "load"):
         if name not in params:
@@ -261,40 +378,47 @@ CELL_GROUP  = r'^[ \t]*cell\s*\(\s*"?{}"?\s*\)\s*\{{'
 GROUP_TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|/\*[\s\S]*?\*/|[{}]')
 
 
-def kit_area(path, cell=KIT_CELL):
-    # Only the cell's own group is parsed, because the whole kit file
+def kit_areas(path, cells):
+    # Only each cell's own group is parsed, because the whole kit file
     # is about 13 MB and would take the Liberty reader a long time.
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"datasheet: no kit Liberty {path}")
     text = path.read_text()
 
-    starts = list(re.finditer(CELL_GROUP.format(re.escape(cell)), text, re.M))
-    if len(starts) != 1:
-        raise DatasheetError(f"datasheet: {path} has {len(starts)} cell groups {cell}, not one")
-    begin, depth = starts[0].start(), 0
-    for match in GROUP_TOKEN.finditer(text, starts[0].end() - 1):
-        if match.group() == "{":
-            depth += 1
-        elif match.group() == "}":
-            depth -= 1
-            if depth == 0:
-                end = match.end()
-                break
-    else:
-        raise DatasheetError(f"datasheet: {path} ends inside cell {cell}")
+    areas = {}
+    for cell in cells:
+        starts = list(re.finditer(CELL_GROUP.format(re.escape(cell)), text, re.M))
+        if len(starts) != 1:
+            raise DatasheetError(f"datasheet: {path} has {len(starts)} cell groups {cell}, not one")
+        begin, depth = starts[0].start(), 0
+        for match in GROUP_TOKEN.finditer(text, starts[0].end() - 1):
+            if match.group() == "{":
+                depth += 1
+            elif match.group() == "}":
+                depth -= 1
+                if depth == 0:
+                    end = match.end()
+                    break
+        else:
+            raise DatasheetError(f"datasheet: {path} ends inside cell {cell}")
 
-    # padded so that the reader's line numbers are the file's own
-    line = text.count("\n", 0, begin) + 1
-    try:
-        library = parse_liberty("library (kit) {" + "\n" * (line - 1) + text[begin:end] + "\n}", str(path))
-        group   = find_cell(library, cell)
-    except LibertyReadError as error:
-        raise DatasheetError(f"datasheet: {error}") from None
-    area = _number(group, "area", f"{path} {cell}")
-    if area <= 0:
-        raise DatasheetError(f"datasheet: {path} {cell} area {area} is not positive")
-    return area
+        # padded so that the reader's line numbers are the file's own
+        line = text.count("\n", 0, begin) + 1
+        try:
+            library = parse_liberty("library (kit) {" + "\n" * (line - 1) + text[begin:end] + "\n}", str(path))
+            group   = find_cell(library, cell)
+        except LibertyReadError as error:
+            raise DatasheetError(f"datasheet: {error}") from None
+        area = _number(group, "area", f"{path} {cell}")
+        if area <= 0:
+            raise DatasheetError(f"datasheet: {path} {cell} area {area} is not positive")
+        areas[cell] = area
+    return areas
+
+
+def kit_area(path, cell=KIT_CELL):
+    return kit_areas(path, [cell])[cell]
 
 
 def compare_values(path):
@@ -322,7 +446,126 @@ def thresholds(libraries):
 
 
 # ---------------------------------------------------------------
-# sections
+# protocol model of the handshake controller
+# ---------------------------------------------------------------
+
+EQUATION     = re.compile(r"^ {4}(\w+)' = (.+)$", re.M)
+STORED       = ("F", "W", "R")
+ACKNOWLEDGES = ("WACK", "RACK")      # in the order of protocol.acks
+BOOLEAN      = (ast.Expression, ast.BoolOp, ast.And, ast.Or, ast.UnaryOp, ast.Not, ast.Name, ast.Load)
+
+
+def boolean(text, names, where):
+    """The 0 or 1 of an expression in !, & and |, as a function of named levels."""
+    python = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    try:
+        tree = ast.parse(python.strip(), mode="eval")
+    except SyntaxError:
+        raise DatasheetError(f"datasheet: {where}: cannot read {text!r}") from None
+    for node in ast.walk(tree):
+        if not isinstance(node, BOOLEAN):
+            raise DatasheetError(f"datasheet: {where}: cannot read {text!r}")
+        if isinstance(node, ast.Name) and node.id not in names:
+            raise DatasheetError(f"datasheet: {where}: {text!r} names {node.id}, which is neither a pin nor a stored node")
+    code = compile(tree, where, "eval")
+    return lambda levels: int(bool(eval(code, {"__builtins__": {}}, dict(levels))))
+
+
+def held(wreq, rreq):
+    # the HSC alone, its requests held
+    return protocol.Circuit("held", protocol.hsc_signals("", protocol.pin("WREQ"), protocol.pin("RREQ")),
+                            constants={"WREQ": wreq, "RREQ": rreq})
+
+
+def check_equations(prose, function):
+    """The description's equations and the cell's outputs against the protocol model."""
+    model = {signal.name: signal.next for signal in held(0, 0).signals}
+    names = list(function.INPUTS) + list(model)
+    found = {}
+    for title, text in prose.sections.items():
+        for node, expression in EQUATION.findall(text):
+            where = f"{prose.path} section {title}"
+            if node in found:
+                raise DatasheetError(f"datasheet: {where} gives {node}' twice")
+            found[node] = (boolean(expression, names, where), where)
+    if sorted(found) != sorted(model):
+        raise DatasheetError(f"datasheet: {prose.path} gives equations of {', '.join(sorted(found)) or 'no node'}, "
+                             f"the protocol model has {', '.join(model)}")
+
+    for node, (equation, where) in found.items():
+        for levels in product((0, 1), repeat=len(names)):
+            values = dict(zip(names, levels))
+            if equation(values) != model[node](values):
+                state = " ".join(f"{name}={value}" for name, value in values.items())
+                raise DatasheetError(f"datasheet: {where}: {node}' differs from the protocol model at {state}")
+
+    outputs = {pin: boolean(function.OUTPUTS.get(pin, ""), function.STATES, f"function OUTPUTS {pin}")
+               for pin in ACKNOWLEDGES}
+    for levels in product((0, 1), repeat=len(function.STATES)):
+        values = dict(zip(function.STATES, levels))
+        if tuple(outputs[pin](values) for pin in ACKNOWLEDGES) != protocol.acks(values):
+            raise DatasheetError(f"datasheet: the function's {' and '.join(ACKNOWLEDGES)} differ from the protocol model")
+
+
+def _levels(values):
+    wack, rack = protocol.acks(values)
+    return [" ".join(str(values[name]) for name in STORED), str(wack), str(rack)]
+
+
+def firing_table():
+    """The firing walked on the model, both requests held high, one node moving at a time."""
+    circuit = held(1, 1)
+    edges   = protocol.explore(circuit, [(0,) * len(STORED)])
+    if protocol.disabled(circuit, edges) or protocol.cycles(edges):
+        raise DatasheetError("datasheet: the protocol model's firing has a disabled move or a cycle")
+    ends = protocol.dead(edges)
+    if len(ends) != 1:
+        raise DatasheetError(f"datasheet: the protocol model's firing ends in {len(ends)} states, not one")
+
+    rows = []
+    for state, moves in edges.items():
+        after = [f"{circuit.names[index]} {'rises' if later[index] else 'falls'}" for index, later in moves]
+        rows.append(_levels(circuit.values(state)) + [listed(after, "or") if after else "none, settled"])
+    return table([" ".join(STORED), *ACKNOWLEDGES, "Next move"], rows)
+
+
+def blocked_table(case, orders):
+    """The first request order that reaches a keeper-blocked case, replayed on the model."""
+    found = [order for order in orders if case in order["blocked"]]
+    if not found:
+        raise DatasheetError(f"datasheet: no request order of the protocol model reaches the {case}-blocked case")
+
+    levels = dict(protocol.RESET)
+    rows = [["reset", str(levels["WREQ"]), str(levels["RREQ"]), *_levels(levels), "rests"]]
+    for move in found[0]["moves"]:
+        before = protocol.acks(levels)
+        levels[move["pin"]] = move["level"]
+        ends = protocol.settle(held(levels["WREQ"], levels["RREQ"]), tuple(levels[name] for name in STORED))
+        if len(ends) != 1:
+            raise DatasheetError(f"datasheet: {found[0]['name']} settles in {len(ends)} ways at {levels}")
+        levels.update(zip(STORED, ends[0]))
+        after = protocol.acks(levels)
+        if after != (move["WACK"], move["RACK"]):
+            raise DatasheetError(f"datasheet: {found[0]['name']} replayed gives {after}, "
+                                 f"the order {move['WACK'], move['RACK']}")
+
+        if protocol.blocked_case(levels):
+            result = f"held by the {protocol.blocked_case(levels)} keeper"
+        elif before == (0, 1) and after == (1, 0):
+            result = "fires"
+        elif before[0] and not after[0]:
+            result = "write side returns"
+        elif not before[1] and after[1]:
+            result = "read side returns"
+        else:
+            result = "waits"
+        edge = f"{move['pin']} {'rises' if move['level'] else 'falls'}"
+        rows.append([edge, str(levels["WREQ"]), str(levels["RREQ"]), *_levels(levels), result])
+    return table(["Request edge", "WREQ", "RREQ", " ".join(STORED), *ACKNOWLEDGES, "Result"], rows)
+
+
+# ---------------------------------------------------------------
+# tables
 # ---------------------------------------------------------------
 
 def function_table(function):
@@ -394,131 +637,377 @@ def switching_table(function, libraries, cell, figures):
     return "\n".join(lines)
 
 
-def leakage_table(libraries, cell, figures):
-    lines = ["| Corner | Least (pW) | Mean (pW) | Greatest (pW) |",
-             "|--------|------------|-----------|---------------|"]
-    counts = set()
+def leakage_states(libraries, cell):
+    """Leakage (W) of each stable state by its when condition, at each corner."""
+    found = {}
     for corner in CORNERS:
         library = libraries[corner]
-        group = find_cell(library, cell)
         unit = {"1nW": 1e-9, "1pW": 1e-12, "1uW": 1e-6}.get(library.simple.get("leakage_power_unit", "").strip('"'))
         if unit is None:
             raise DatasheetError(f"datasheet: {corner} has an unknown leakage_power_unit")
-        states = [_number(entry, "value", f"{cell} leakage") * unit for entry in group.children("leakage_power")]
+        group  = find_cell(library, cell)
+        states = {}
+        for entry in group.children("leakage_power"):
+            when = entry.simple.get("when", "").strip('"')
+            if when in states:
+                raise DatasheetError(f"datasheet: {cell} has two leakage states {when or 'with no when'} at {corner}")
+            states[when] = _number(entry, "value", f"{cell} leakage") * unit
         if not states:
             raise DatasheetError(f"datasheet: {cell} has no leakage states at {corner}")
-        counts.add(len(states))
-        mean = _number(group, "cell_leakage_power", cell) * unit
-        shown = [figures.add(f"leakage.{label}.{corner}", f"{value * 1e12:.2f}", "pW")
-                 for label, value in (("least", min(states)), ("mean", mean), ("greatest", max(states)))]
-        lines.append(f"| {corner} | " + " | ".join(shown) + " |")
+        found[corner] = (states, _number(group, "cell_leakage_power", cell) * unit)
+
+    counts = sorted({len(states) for states, _ in found.values()})
     if len(counts) != 1:
-        raise DatasheetError(f"datasheet: {cell} has {' and '.join(map(str, sorted(counts)))} leakage states at the corners")
-    return figures.add("leakage.states", str(counts.pop()), "-"), "\n".join(lines)
+        raise DatasheetError(f"datasheet: {cell} has {' and '.join(map(str, counts))} leakage states at the corners")
+    return found
 
 
-def kit_table(values, size, area, kit, figures):
-    rows = [
-        ("A to Y rise (ps)",           "c2_rise_ps",   "kit_rise_ps",   "rise_ratio",   "ps"),
-        ("A to Y fall (ps)",           "c2_fall_ps",   "kit_fall_ps",   "fall_ratio",   "ps"),
-        ("Energy per transition (fJ)", "c2_energy_fj", "kit_energy_fj", "energy_ratio", "fJ"),
-    ]
-    lines = ["| Figure | Corner | ump_c2_1 | maj3_1 fed back | Ratio |",
-             "|--------|--------|----------|-----------------|-------|",
-             f"| Area (um2) | all | {area} | {figures.add('compare.kit_area', f'{kit:.3f}', 'um2')} | "
-             f"{figures.add('compare.area_ratio', f'{size[0] * size[1] / kit:.2f}', '-')} |"]
-    for label, own, theirs, ratio, unit in rows:
-        for corner in CORNERS:
-            try:
-                mine, other = values[own, corner], values[theirs, corner]
-            except KeyError as missing:
-                raise DatasheetError(f"datasheet: the kit comparison has no {missing}") from None
-            shown = [figures.add(f"compare.{own}.{corner}", f"{mine:.1f}", unit),
-                     figures.add(f"compare.{theirs}.{corner}", f"{other:.1f}", unit),
-                     figures.add(f"compare.{ratio}.{corner}", f"{mine / other:.2f}", "-")]
-            lines.append(f"| {label} | {corner} | " + " | ".join(shown) + " |")
+def leakage_table(found, figures):
+    lines = ["| Corner | Least (pW) | Mean (pW) | Greatest (pW) |",
+             "|--------|------------|-----------|---------------|"]
+    for corner in CORNERS:
+        states, mean = found[corner]
+        shown = [figures.add(f"leakage.{label}.{corner}", f"{value * 1e12:.2f}", "pW")
+                 for label, value in (("least", min(states.values())), ("mean", mean),
+                                      ("greatest", max(states.values())))]
+        lines.append(f"| {corner} | " + " | ".join(shown) + " |")
     return "\n".join(lines)
+
+
+def leakage_by_state(found, figures):
+    whens = list(found[CORNERS[0]][0])
+    for corner in CORNERS[1:]:
+        if sorted(found[corner][0]) != sorted(whens):
+            raise DatasheetError(f"datasheet: the leakage states of {corner} differ from those of {CORNERS[0]}")
+    rows = [[f"`{when}`"] + [figures.add(f"leakage.state.{when}.{corner}", f"{found[corner][0][when] * 1e12:.2f}", "pW")
+                             for corner in CORNERS]
+            for when in whens]
+    return table(["State", *[f"{corner} (pW)" for corner in CORNERS]], rows)
+
+
+def stages(devices, rows, supplies, where):
+    """Devices of each sizing row, those on the channel-connected nets of the nodes that it drives."""
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for device in devices:
+        if device["drain"] not in supplies and device["source"] not in supplies:
+            parent[root(device["drain"])] = root(device["source"])
+    nets = {device[end] for device in devices for end in ("drain", "source")} - set(supplies)
+
+    owner, found = {}, []
+    for row in rows:
+        nodes = [node.strip() for node in row["Drives"].split(",")]
+        for node in nodes:
+            if node not in nets:
+                raise DatasheetError(f"datasheet: {where}: {row['Stage']} drives {node}, "
+                                     "which no transistor's drain or source is on")
+        roots = {root(node) for node in nodes}
+        own = [device for device in devices
+               if any(device[end] not in supplies and root(device[end]) in roots for end in ("drain", "source"))]
+        for device in own:
+            if device["name"] in owner:
+                raise DatasheetError(f"datasheet: {where}: {device['name']} is in both "
+                                     f"{owner[device['name']]} and {row['Stage']}")
+            owner[device["name"]] = row["Stage"]
+        found.append((row, nodes, own))
+
+    missing = [device["name"] for device in devices if device["name"] not in owner]
+    if missing:
+        raise DatasheetError(f"datasheet: {where}: {', '.join(missing)} in no stage")
+    return found
+
+
+def width_text(own, kind, name, figures):
+    # each width of the stage, with the gates of its devices where it has more than one
+    devices = [device for device in own if ("nfet" if "nfet" in device["model"] else "pfet") == kind]
+    widths  = sorted({device["w"] for device in devices})
+    shown   = []
+    for i, width in enumerate(widths, 1):
+        text = figures.add(f"sizing.{name}.{kind}.w" + (str(i) if len(widths) > 1 else ""), microns(width), "um")
+        if len(widths) > 1:
+            gates = dict.fromkeys(device["gate"] for device in devices if device["w"] == width)
+            text += f" ({', '.join(gates)})"
+        shown.append(text)
+    return ", ".join(shown)
+
+
+def sizing_text(prose, devices, supplies, figures):
+    """The description's sizing section, its table of stages given the widths of the CDL."""
+    text = prose["Sizing"]
+    where = f"{prose.path} section Sizing"
+    (first, last), rows = markdown_table(text, where)
+    if rows and sorted(rows[0]) != ["Drives", "Reason", "Stage"]:
+        raise DatasheetError(f"datasheet: {where}: the table needs the columns Stage, Drives and Reason")
+
+    shown = []
+    for row, nodes, own in stages(devices, rows, supplies, where):
+        name = "-".join(nodes)
+        shown.append([row["Stage"], row["Drives"], width_text(own, "nfet", name, figures),
+                      width_text(own, "pfet", name, figures), row["Reason"]])
+    lines = text.splitlines()
+    widths = table(["Stage", "Drives", "nfet W (um)", "pfet W (um)", "Reason"], shown)
+    return "\n".join(lines[:first] + [widths] + lines[last:])
+
+
+# ---------------------------------------------------------------
+# sections
+# ---------------------------------------------------------------
+
+class Fragments(dict):
+    """Pieces of a section's text, each made when its text first asks for it."""
+
+    def __init__(self, makers, where):
+        super().__init__()
+        self.makers = makers
+        self.where  = where
+
+    def __missing__(self, key):
+        if key not in self.makers:
+            raise DatasheetError(f"datasheet: {self.where} asks for {{{key}}}, which the section does not make")
+        self[key] = self.makers[key]()
+        return self[key]
+
+
+class Sheet:
+    """The sources of one page, each figure added once as it is printed."""
+
+    def __init__(self, cell, libraries, values, lef, picture, cdl, bench, kit_lib, root=ROOT):
+        self.cell, self.libraries, self.values, self.picture = cell, libraries, values, picture
+        folder = Path(root) / "cells" / cell
+        self.function = _load(folder / "function.py", f"{cell}_function")
+        self.circuit  = _load(folder / "circuit.py", f"{cell}_circuit")
+        self.config   = _load(folder / "page.py", f"{cell}_page")
+        self.where    = f"cells/{cell}/page.py"
+        self.prose    = Prose(folder / "description.md")
+        self.figures  = Figures()
+        self.made     = {}
+
+        self.size     = lef_size(lef, cell)
+        self.site     = lef_site(lef, cell)
+        self.devices  = cdl_records(cdl, cell)
+        self.bench    = Path(bench).stem
+        self.point    = bench_point(bench, self.setting("KIT_BUILD"))
+        reference     = [self.config.REFERENCE[0]] if hasattr(self.config, "REFERENCE") else []
+        self.kit      = kit_areas(kit_lib, [*self.setting("KIT_BUILD"), *reference])
+        unsourced(self.prose.opening, f"{self.prose.path} opening")
+
+        # layout, on whole sites of its rows
+        width, height = self.size
+        sites = width / SITE_WIDTH
+        rows  = SITES[self.site][1]
+        if abs(sites - round(sites)) > 1e-6:
+            raise DatasheetError(f"datasheet: {cell} is {width} um wide, not a whole number of {SITE_WIDTH} um sites")
+        if abs(height - rows * ROW_HEIGHT) > 1e-6:
+            count = {1: "one", 2: "two"}[rows]
+            raise DatasheetError(f"datasheet: {cell} is {height} um high, not {count} {ROW_HEIGHT} um row"
+                                 + ("s" if rows > 1 else "") + f" of site {self.site}")
+
+    def setting(self, name):
+        if not hasattr(self.config, name):
+            raise DatasheetError(f"datasheet: {self.where} has no {name}")
+        return getattr(self.config, name)
+
+    def once(self, name, make):
+        if name not in self.made:
+            self.made[name] = make()
+        return self.made[name]
+
+    def area(self):
+        return self.once("area", lambda: self.figures.add("layout.area", f"{self.size[0] * self.size[1]:.3f}", "um2"))
+
+
+def function_section(sheet):
+    return {"table":  lambda: function_table(sheet.function),
+            "output": lambda: next(iter(sheet.function.OUTPUTS))}
+
+
+def protocol_section(sheet):
+    check_equations(sheet.prose, sheet.function)
+    orders = protocol.orders()
+    return {"firing":  firing_table,
+            "blocked": lambda: {case: blocked_table(case, orders) for case in ("write", "read")}}
+
+
+def pins_section(sheet):
+    return {"table": lambda: pin_table(sheet.circuit, sheet.libraries, sheet.cell, sheet.figures)}
+
+
+def layout_section(sheet):
+    figures = sheet.figures
+    width, height = sheet.size
+
+    def reference():
+        def make():
+            cell, count = sheet.setting("REFERENCE")
+            area = count * sheet.kit[cell]
+            return {"cell":      cell,
+                    "count":     figures.add("reference.count", f"{count:g}", "-"),
+                    "cell_area": figures.add("reference.cell_area", f"{sheet.kit[cell]:.3f}", "um2"),
+                    "area":      figures.add("reference.area", f"{area:.3f}", "um2"),
+                    "ratio":     figures.add("reference.ratio", f"{width * height / area:.2f}", "-")}
+        return sheet.once("reference", make)
+
+    return {"height_name": lambda: SITES[sheet.site][0],
+            "site":        lambda: sheet.site,
+            "sites":       lambda: figures.add("layout.sites", str(round(width / SITE_WIDTH)), "-"),
+            "width":       lambda: figures.add("layout.width", f"{width:.2f}", "um"),
+            "height":      lambda: figures.add("layout.height", f"{height:.2f}", "um"),
+            "area":        sheet.area,
+            "holds":       lambda: device_sentence(cdl_sizes(sheet.devices), figures),
+            "picture":     lambda: sheet.picture,
+            "reference":   reference}
+
+
+def switching_section(sheet):
+    figures = sheet.figures
+    levels  = sheet.once("thresholds", lambda: thresholds(sheet.libraries))
+
+    def level(label):
+        return lambda: figures.add(f"switching.threshold.{label}", f"{levels[label]:g}", "%")
+
+    return {"slew":       lambda: figures.add("switching.slew", f"{POINT[0] * 1000:.1f}", "ps"),
+            "load":       lambda: figures.add("switching.load", f"{POINT[1] * 1000:.1f}", "fF"),
+            "delay":      level("delay"),
+            "slew_lower": level("slew_lower"),
+            "slew_upper": level("slew_upper"),
+            "table":      lambda: switching_table(sheet.function, sheet.libraries, sheet.cell, sheet.figures)}
+
+
+def leakage_section(sheet):
+    found = leakage_states(sheet.libraries, sheet.cell)
+    return {"states":   lambda: sheet.figures.add("leakage.states", str(len(found[CORNERS[0]][0])), "-"),
+            "summary":  lambda: leakage_table(found, sheet.figures),
+            "by_state": lambda: leakage_by_state(found, sheet.figures)}
+
+
+def sizing_section(sheet):
+    supplies = {name for name, kind in sheet.circuit.PORTS if kind == "supply"}
+    return {"sizing": lambda: sizing_text(sheet.prose, sheet.devices, supplies, sheet.figures)}
+
+
+def kit_section(sheet):
+    figures = sheet.figures
+    build   = sheet.setting("KIT_BUILD")
+
+    def single():
+        if len(build) != 1 or sum(build.values()) != 1:
+            raise DatasheetError(f"datasheet: {sheet.where}: the text names one kit cell, the kit build has several")
+        return next(iter(build))
+
+    def parts():
+        rows = [[cell, figures.add(f"compare.parts.{cell}.count", str(count), "-"),
+                 figures.add(f"compare.parts.{cell}.area", f"{sheet.kit[cell]:.3f}", "um2")]
+                for cell, count in build.items()]
+        return table(["Kit cell", "Count", "Area each (um2)"], rows)
+
+    # Every row is an area, a delay or an energy, so the cell loses
+    # wherever a printed ratio is above one.
+    def compare():
+        cell, name = sheet.cell, sheet.setting("KIT_NAME")
+        total  = sum(sheet.kit[kit] * count for kit, count in build.items())
+        kit    = figures.add("compare.kit_area", f"{total:.3f}", "um2")
+        ratio  = figures.add("compare.area_ratio", f"{sheet.size[0] * sheet.size[1] / total:.2f}", "-")
+        rows   = [["Area (um2)", "all", sheet.area(), kit, ratio]]
+        losses = ["in area"] if float(ratio) > 1 else []
+
+        for label, own, theirs, ratio_name, unit, phrase in sheet.setting("KIT_ROWS"):
+            lost = []
+            for corner in CORNERS:
+                try:
+                    mine, other = sheet.values[own, corner], sheet.values[theirs, corner]
+                except KeyError as missing:
+                    raise DatasheetError(f"datasheet: the kit comparison has no {missing}") from None
+                if mine <= 0 or other <= 0:
+                    raise DatasheetError(f"datasheet: the kit comparison's {own} or {theirs} at {corner} is not positive")
+                shown = [figures.add(f"compare.{own}.{corner}", f"{mine:.1f}", unit),
+                         figures.add(f"compare.{theirs}.{corner}", f"{other:.1f}", unit),
+                         figures.add(f"compare.{ratio_name}.{corner}", f"{mine / other:.2f}", "-")]
+                rows.append([label, corner, *shown])
+                if float(shown[2]) > 1:
+                    lost.append(corner)
+            if len(lost) == len(CORNERS):
+                losses.append(f"in {phrase} at both corners")
+            losses += [f"in {phrase} at {corner}" for corner in lost if len(lost) < len(CORNERS)]
+
+        text = table(["Figure", "Corner", cell, name, "Ratio"], rows)
+        if losses:
+            return text, f"{cell} loses to the {name} {listed(losses, 'and')}."
+        return text, f"{cell} loses to the {name} in no figure of the table."
+
+    return {"kit":        single,
+            "kit_name":   lambda: sheet.setting("KIT_NAME"),
+            "slew":       lambda: figures.add("compare.slew", plain(sheet.point[0] * 1e12), "ps"),
+            "load":       lambda: figures.add("compare.load", plain(sheet.point[1] * 1e15), "fF"),
+            "parts":      parts,
+            "comparison": lambda: sheet.once("comparison", compare)[0],
+            "losses":     lambda: sheet.once("comparison", compare)[1]}
+
+
+def text_section(sheet):
+    return {}
+
+
+# builder, its own text (None where the cell must give one)
+BUILDERS = {
+    "function":  (function_section,  'The output follows the table below, where "no change" means that '
+                                     '{output} keeps its last value.\n\n{table}'),
+    "protocol":  (protocol_section,  None),
+    "pins":      (pins_section,      "The input capacitances below are the charge drawn over the swing, "
+                                     "from the Liberty files of both corners.\n\n{table}"),
+    "layout":    (layout_section,    "The cell is {height_name} height on the {site} site, {sites} sites wide "
+                                     "({width} by {height} um, {area} um2), with pins on li1 and no taps. {holds}"
+                                     "\n\n![{cell} layout]({picture})"),
+    "switching": (switching_section, "The delays and output slews below are taken from the Liberty tables at "
+                                     "{slew} ps input slew and {load} fF load. Delays run from {delay}% of the "
+                                     "input to {delay}% of the output, and slews from {slew_lower}% to "
+                                     "{slew_upper}% of the swing.\n\n{table}"),
+    "leakage":   (leakage_section,   "The leakage below spans the {states} stable states listed in the "
+                                     "Liberty files.\n\n{summary}"),
+    "sizing":    (sizing_section,    "{sizing}"),
+    "kit":       (kit_section,       None),
+    "text":      (text_section,      None),
+}
+
+
+def section_text(sheet, builder, title, text):
+    where = f"{sheet.where} section {title}"
+    if builder not in BUILDERS:
+        raise DatasheetError(f"datasheet: {where} uses {builder}, which is none of {', '.join(BUILDERS)}")
+    make, own = BUILDERS[builder]
+    if text is None and own is None:
+        raise DatasheetError(f"datasheet: {where} needs its own text")
+
+    makers = {"cell": lambda: sheet.cell, "bench": lambda: sheet.bench, "description": lambda: sheet.prose,
+              **make(sheet)}
+    fragments = Fragments(makers, where)
+    if own is not None:
+        makers["default"] = lambda: own.format_map(fragments)
+    try:
+        return (text if text is not None else own).format_map(fragments)
+    except (IndexError, ValueError, AttributeError) as error:
+        raise DatasheetError(f"datasheet: {where}: cannot fill its text ({error})") from None
 
 
 # ---------------------------------------------------------------
 # page
 # ---------------------------------------------------------------
 
-def page(cell, run, libraries, values, size, picture, devices, bench, kit, root=ROOT):
+def page(cell, run, libraries, values, lef, picture, cdl, bench, kit_lib, root=ROOT):
     """The page text and the figures it prints."""
-    function = _load(root / "cells" / cell / "function.py", f"{cell}_function")
-    circuit = _load(root / "cells" / cell / "circuit.py", f"{cell}_circuit")
-    heading, opening = description(root / "cells" / cell / "description.md")
-    figures = Figures()
+    sheet = Sheet(cell, libraries, values, lef, picture, cdl, bench, kit_lib, root)
 
-    # layout, on whole unithd sites of one row
-    width, height = size
-    sites = width / SITE_WIDTH
-    if abs(sites - round(sites)) > 1e-6:
-        raise DatasheetError(f"datasheet: {cell} is {width} um wide, not a whole number of {SITE_WIDTH} um sites")
-    if abs(height - ROW_HEIGHT) > 1e-6:
-        raise DatasheetError(f"datasheet: {cell} is {height} um high, not one {ROW_HEIGHT} um row")
-    sites  = figures.add("layout.sites", str(round(sites)), "-")
-    width  = figures.add("layout.width", f"{width:.2f}", "um")
-    height = figures.add("layout.height", f"{height:.2f}", "um")
-    area   = figures.add("layout.area", f"{size[0] * size[1]:.3f}", "um2")
-    holds  = device_sentence(devices, figures)
-
-    pins = pin_table(circuit, libraries, cell, figures)
-
-    levels     = {label: figures.add(f"switching.threshold.{label}", f"{value:g}", "%")
-                  for label, value in thresholds(libraries).items()}
-    table_slew = figures.add("switching.slew", f"{POINT[0] * 1000:.1f}", "ps")
-    table_load = figures.add("switching.load", f"{POINT[1] * 1000:.1f}", "fF")
-    switching  = switching_table(function, libraries, cell, figures)
-
-    states, leakage = leakage_table(libraries, cell, figures)
-
-    bench_slew = figures.add("compare.slew", plain(bench[0] * 1e12), "ps")
-    bench_load = figures.add("compare.load", plain(bench[1] * 1e15), "fF")
-    comparison = kit_table(values, size, area, kit, figures)
-
-    text = f"""{heading}
-
-{opening} Every figure on this page was made by run {run} from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench kit_compare (summary and list of figures in doc/runs/{run}.md).
-
-## 1. Function
-
-The output follows the table below, where "no change" means that Y keeps its last value.
-
-{function_table(function)}
-
-## 2. Pins
-
-The input capacitances below are the charge drawn over the swing, from the Liberty files of both corners.
-
-{pins}
-
-## 3. Layout
-
-The cell is single height on the unithd site, {sites} sites wide ({width} by {height} um, {area} um2), with pins on li1 and no taps. {holds}
-
-![{cell} layout]({picture})
-
-## 4. Switching Characteristics
-
-The delays and output slews below are taken from the Liberty tables at {table_slew} ps input slew and {table_load} fF load. Delays run from {levels['delay']}% of the input to {levels['delay']}% of the output, and slews from {levels['slew_lower']}% to {levels['slew_upper']}% of the swing.
-
-{switching}
-
-## 5. Leakage
-
-The leakage below spans the {states} stable states listed in the Liberty files.
-
-{leakage}
-
-## 6. Comparison with the Kit
-
-A C-element made from kit cells is {KIT_CELL} with its output fed back to input C. Both cells were simulated as extracted layouts, side by side in one deck (bench kit_compare of signoff/umpirecells.toml), at {bench_slew} ps input slew and {bench_load} fF load with B as the enabling input. The energy is the supply energy of one rise and one fall, halved. The area of {KIT_CELL} is taken from the kit's typical Liberty file.
-
-{comparison}
-"""
-    return text, figures
+    parts = [sheet.prose.heading, "",
+             f"{sheet.prose.opening} Every figure on this page was made by run {run} from the CDL, LEF and Liberty "
+             f"files of the cell, the kit's typical Liberty file and the bench {sheet.bench} (summary and list of "
+             f"figures in doc/runs/{run}.md)."]
+    for number, (builder, title, text) in enumerate(sheet.setting("SECTIONS"), 1):
+        parts += ["", f"## {number}. {title}", "", section_text(sheet, builder, title, text)]
+    return "\n".join(parts) + "\n", sheet.figures
 
 
 def main(argv=None):
@@ -541,10 +1030,9 @@ def main(argv=None):
             if not Path(path).is_file():
                 raise DatasheetError(f"datasheet: no Liberty {path}")
             libraries[corner] = read_liberty(path)
-        text, figures = page(args.cell, args.run, libraries, compare_values(args.compare),
-                             lef_size(args.lef, args.cell), args.picture, cdl_devices(args.cdl, args.cell),
-                             bench_point(args.bench), kit_area(args.kit_lib))
-    except (DatasheetError, LibertyReadError) as error:
+        text, figures = page(args.cell, args.run, libraries, compare_values(args.compare), args.lef,
+                             args.picture, args.cdl, args.bench, args.kit_lib)
+    except (DatasheetError, LibertyReadError, protocol.ProtocolError) as error:
         print(error, file=sys.stderr)
         return 1
     for path, content in ((args.out, text), (args.figures, figures.text(args.cell, args.run))):
