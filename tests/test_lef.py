@@ -43,3 +43,36 @@ def test_two_outlines_fail(tmp_path):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(LefError, match="has no cell ump_y_1"):
         site_of(outline(tmp_path, 2.72), "ump_y_1")
+
+
+# ---------------------------------------------------------------
+# committed LEF views: one routing layer a pin, as in the kit
+# ---------------------------------------------------------------
+
+def pin_layers(path):
+    found, pin = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+            found[pin] = set()
+        elif words[:1] == ["END"] and pin and words[1:2] == [pin]:
+            pin = None
+        elif pin and words[:1] == ["LAYER"]:
+            found[pin].add(words[1])
+    return found
+
+
+@pytest.mark.parametrize("cell", ["ump_c2_1", "ump_hsc_1"])
+def test_pins_keep_to_one_routing_layer(cell):
+    # A router that reaches a pin on li1 drops its own mcon, which may
+    # land on one of the cell's; a pin that climbs to met1 is given on
+    # met1 alone, its li1 an obstruction.
+    for pin, layers in pin_layers(ROOT / "lef" / f"{cell}.lef").items():
+        if pin in ("VPB", "VNB"):
+            continue
+        assert len(layers & {"li1", "met1"}) == 1, f"{cell} {pin}: {sorted(layers)}"
+
+
+def test_hsc_wack_is_a_met1_pin():
+    assert pin_layers(ROOT / "lef" / "ump_hsc_1.lef")["WACK"] == {"met1"}

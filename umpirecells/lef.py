@@ -62,7 +62,10 @@ def script(cell, gds, out, ports, site):
             f"port {name} class {CLASSES[kind]}",
             f"port {name} use {USES.get(name, 'signal')}",
         ]
-    lines += [f"lef write {out}", "quit -noprompt"]
+    # -toplayer: a pin that climbs to met1 is a met1 pin and the li1
+    # under it an obstruction, as the kit draws RESET_B of its dfrtp_1,
+    # so that a router never drops its own mcon onto one of ours
+    lines += [f"lef write {out} -toplayer", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
 
