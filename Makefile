@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CELLS   := ump_c2_1 ump_hsc_1
 # cells with Liberty, Verilog and a datasheet so far
-CHARACTERISED := ump_c2_1
+CHARACTERISED := ump_c2_1 ump_hsc_1
 CONFIG  := signoff/umpirecells.toml
 
 BUILD   := build

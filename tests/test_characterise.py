@@ -291,3 +291,57 @@ def test_bad_nodeset_stops(monkeypatch, nodesets, message):
     monkeypatch.setattr(characterise.Behaviour, "__init__", with_nodesets)
     with pytest.raises(CharacteriseError, match=message):
         characterise.load_function("ump_hsc_1")
+
+
+# ---------------------------------------------------------------
+# slowest side state of the HSC's arcs, through reduce
+# ---------------------------------------------------------------
+
+def fake_values(behaviour, corner, trials, delay_of):
+    """Settled levels, no charge and a chosen delay for every trial and leakage point."""
+    vdd, values = corner["vdd"], {}
+    supplies = characterise.supply_volts(behaviour, corner)
+    for trial in trials:
+        key = trial.key
+        for output in behaviour.outputs:
+            values[f"{key}_{characterise.node(output)}_before"] = behaviour.levels(trial.before)[output] * vdd
+            values[f"{key}_{characterise.node(output)}_after"] = behaviour.levels(trial.after)[output] * vdd
+        for port, volts in supplies.items():
+            if volts:
+                values[f"{key}_q_{characterise.node(port)}"] = -1e-15
+        values[f"{key}_q_in"] = -1e-15 * (1 if trial.after[behaviour.inputs.index(trial.pin)] else -1)
+        if trial.kind == "arc":
+            delay = delay_of(trial)
+            mid = trial.start + trial.ramp * characterise.INPUT_MARK
+            rise = behaviour.arcs[trial.arc]["edge"] == "rise"
+            values[f"{key}_cross50"] = mid + delay
+            values[f"{key}_cross20"] = mid + delay - (1e-11 if rise else -1e-11)
+            values[f"{key}_cross80"] = mid + delay + (1e-11 if rise else -1e-11)
+    for index, state in enumerate(behaviour.stable):
+        for port, volts in supplies.items():
+            if volts:
+                values[f"s{index}_i_{characterise.node(port)}"] = -1e-12
+        for output in behaviour.outputs:
+            values[f"s{index}_{characterise.node(output)}"] = behaviour.levels(state)[output] * vdd
+    return values
+
+
+@pytest.mark.parametrize("slow_side", [0, 2])
+def test_hsc_return_takes_its_slowest_side(slow_side):
+    behaviour = characterise.load_function("ump_hsc_1")
+    corner    = characterise.load_corner("tt_025C_1v80")
+    trials    = characterise.build_trials(behaviour, corner)
+    index     = next(k for k, arc in enumerate(behaviour.arcs)
+                     if (arc["related"], arc["pin"], arc["edge"]) == ("WREQ", "WACK", "fall"))
+    assert len(behaviour.arcs[index]["states"]) == 3
+
+    # the chosen side is 10 ps slower than the others, first or last in order
+    def delay_of(trial):
+        base = 1e-10 * (1 + trial.point[0] + trial.point[1])
+        return base + (1e-11 if trial.arc == index and trial.side == slow_side else 0)
+
+    found = characterise.reduce(behaviour, corner, trials, fake_values(behaviour, corner, trials, delay_of), "test")
+    arc = found["arcs"][index]
+    assert arc["slowest"] == [[slow_side] * len(behaviour.loads) for _ in behaviour.slews]
+    assert arc["delay"][0][0] == pytest.approx(0.11)
+    assert arc["delay"][1][2] == pytest.approx(0.41)

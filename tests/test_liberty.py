@@ -244,3 +244,61 @@ def test_result_without_arcs_writes_no_library(tmp_path, gds):
     with pytest.raises(LibertyError, match="has no arc"):
         liberty.write([path], "tt_025C_1v80", out, gds)
     assert not out.exists()
+
+
+# ---------------------------------------------------------------
+# arcs of a cell with two stored nodes against its statetable
+# ---------------------------------------------------------------
+
+def hsc_changed(tmp_path, change):
+    result = json.loads((CASES / "hsc_good.json").read_text())
+    change(result)
+    path = tmp_path / "hsc.json"
+    path.write_text(json.dumps(result))
+    return path
+
+
+def drop_arc(related, pin, edge):
+    def change(result):
+        result["arcs"] = [arc for arc in result["arcs"] if (arc["related"], arc["pin"], arc["edge"]) != (related, pin, edge)]
+    return change
+
+
+def set_when(related, pin, edge, when):
+    def change(result):
+        for arc in result["arcs"]:
+            if (arc["related"], arc["pin"], arc["edge"]) == (related, pin, edge):
+                arc["when"] = when
+    return change
+
+
+def test_hsc_result_loads(tmp_path):
+    result = liberty.load_result(CASES / "hsc_good.json", "tt_025C_1v80")
+    assert len(result["arcs"]) == 6
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_arc("RREQ", "WACK", "rise"),        "no arc RREQ->WACK rise, which the statetable makes from WREQ=1 RREQ=0 W=0 R=0"),
+    (drop_arc("WREQ", "WACK", "fall"),        "no arc WREQ->WACK fall"),
+    # the firing needs both keepers clear; with the write keeper set it is the blocked case
+    (set_when("WREQ", "WACK", "rise", "RREQ&WACK&RACK"), "when 'RREQ&WACK&RACK' allows no state"),
+    # the read return follows RACK low, never RACK high
+    (set_when("RREQ", "RACK", "rise", "RACK"),           "when 'RACK' allows no state"),
+    (set_when("RREQ", "RACK", "rise", "!RACK&Q"),        "Q is no pin or state of the cell"),
+])
+def test_hsc_arcs_against_statetable(tmp_path, change, message):
+    with pytest.raises(LibertyError) as error:
+        liberty.load_result(hsc_changed(tmp_path, change), "tt_025C_1v80")
+    assert message in str(error.value)
+    assert "(ump_hsc_1)" in str(error.value)
+
+
+def test_hsc_when_just_inside(tmp_path):
+    # one of the three side states of the write return is enough
+    liberty.load_result(hsc_changed(tmp_path, set_when("WREQ", "WACK", "fall", "WACK&!RREQ")), "tt_025C_1v80")
+
+
+def test_c2_missing_arc_stops(tmp_path):
+    path = changed(tmp_path, lambda result: result.update(arcs=result["arcs"][1:]))
+    with pytest.raises(LibertyError, match="no arc A->Y rise, which the statetable makes"):
+        liberty.load_result(path, "tt_025C_1v80")

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import gdstk
 
+from umpirecells.characterise import Behaviour, CharacteriseError, truth
+
 LIBRARY   = "umpirecells"
 BOUNDARY  = (236, 0)
 DIGITS    = 10
@@ -153,6 +155,7 @@ def load_result(path, corner):
     for pin in function["outputs"]:
         if not any(arc["pin"] == pin for arc in arcs):
             raise LibertyError(f"{where} arcs: output {pin} has no arc")
+    check_arcs(result, arcs, where)
 
     for pin in function["inputs"]:
         entry = field(field(result, "pins", dict, where), pin, dict, f"{where} pins")
@@ -185,6 +188,34 @@ def load_result(path, corner):
         raise LibertyError(f"{where} cell_leakage_power: {stated} nW is not the mean {mean:.10g} nW of its "
                            f"{len(states)} states")
     return result
+
+
+def check_arcs(result, arcs, where):
+    """Every output edge that the statetable makes from a stable state
+    has its arc, and every arc's when allows a state that makes it."""
+    function = result["function"]
+    try:
+        behaviour = Behaviour(result["cell"], {**function, "arcs": [], "stable": [
+            tuple(state[name] for name in function["inputs"] + function["states"]) for state in function["stable"]]})
+    except (CharacteriseError, KeyError, TypeError) as error:
+        raise LibertyError(f"{where} function: {error}") from None
+
+    for related in behaviour.inputs:
+        for pin in behaviour.outputs:
+            for edge in ("rise", "fall"):
+                making = behaviour.side_states({"related": related, "pin": pin, "edge": edge})
+                mine = [arc for arc in arcs if (arc["related"], arc["pin"], arc["edge"]) == (related, pin, edge)]
+                if making and not mine:
+                    raise LibertyError(f"{where} arcs: no arc {related}->{pin} {edge}, which the statetable makes "
+                                       f"from {behaviour.text(making[0])}")
+                for arc in mine:
+                    try:
+                        allowed = [state for state in making if truth(arc["when"], behaviour.levels(state))]
+                    except CharacteriseError as error:
+                        raise LibertyError(f"{where} {related}->{pin} {edge}: {error}") from None
+                    if not allowed:
+                        raise LibertyError(f"{where} {related}->{pin} {edge}: when {arc['when']!r} allows no state "
+                                           f"from which the statetable makes this edge")
 
 
 # ---------------------------------------------------------------
