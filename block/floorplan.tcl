@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------
 
 # the strip's nets keep their cells' own drive, unbuffered
-foreach name {strip_c2_y challenge[3] challenge[9]} {
+foreach name {strip_c2_y challenge[3] challenge[9]
+              strip_hsc_wack_y strip_hsc_rack_y challenge[5] challenge[12]} {
     set nets [get_nets $name]
     if {[llength $nets] == 0} {
         error "floorplan: no net $name in the synthesised block"

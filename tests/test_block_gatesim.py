@@ -15,16 +15,29 @@ ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "block" / "6_final.v"
 RTL     = ROOT / "block" / "rtl"
 C2      = ROOT / "verilog" / "ump_c2_1.v"
+HSC     = ROOT / "verilog" / "ump_hsc_1.v"
 BENCH   = ROOT / "tests" / "cases" / "block" / "ident_block_tb.v"
 
 sys.path.insert(0, str(ROOT))
 from umpirecells import lfsr
 
-CYCLES   = 1000
-KNOWN_BY = 4        # strip_c2 known from this cycle on
-HANG     = 600      # seconds; guards a stuck simulator, the run is bounded by CYCLES
+CYCLES       = 1000
+KNOWN_BY     = 4    # strip_c2 known from this cycle on
+KNOWN_BY_HSC = 4    # strip_hsc_wack and strip_hsc_rack first known by this cycle
+HANG         = 600  # seconds; guards a stuck simulator, the run is bounded by CYCLES
 
-ROW       = re.compile(r"cycle (\d+) challenge ([0-9a-f]{4}) strip_c2 ([01x])")
+STRIP  = ("strip_c2", "strip_hsc_wack", "strip_hsc_rack")
+ACKS   = ("strip_hsc_wack", "strip_hsc_rack")
+LIMITS = [(("strip_c2",), KNOWN_BY), (ACKS, KNOWN_BY_HSC)]
+
+# strip cells, outputs then inputs
+PORTS = {
+    "ump_c2_1":  (["Y"], ["A", "B"]),
+    "ump_hsc_1": (["WACK", "RACK"], ["WREQ", "RREQ"]),
+}
+
+ROW       = re.compile(r"cycle (\d+) challenge ([0-9a-f]{4}) strip_c2 ([01x]) "
+                       r"strip_hsc_wack ([01x]) strip_hsc_rack ([01x])")
 DONE      = re.compile(r"done (\d+)")
 INSTANCE  = re.compile(r"^(\s*)(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
 POWER_PIN = re.compile(r"\.(VPWR|VGND|VPB|VNB)\s*\(\s*(\\\S+|[^)\s]+)\s*\)")
@@ -71,24 +84,33 @@ def cells(text):
             yield match
 
 
-def powered_c_element(work):
-    core, count = re.subn(r"\bmodule ump_c2_1\b", "module ump_c2_1_core", C2.read_text())
+def models():
+    return {"ump_c2_1": C2, "ump_hsc_1": HSC}
+
+
+def powered(name, work):
+    source = models()[name]
+    if not source.is_file():
+        raise BenchError(f"no {source}")
+    core, count = re.subn(rf"\bmodule {name}\b", f"module {name}_core", source.read_text())
     if count != 1:
-        raise BenchError(f"{C2.name}: no single module ump_c2_1 to wrap")
-    wrapper = "\n".join([
+        raise BenchError(f"{source.name}: no single module {name} to wrap")
+
+    outputs, inputs = PORTS[name]
+    wiring  = [f".{pin}({pin}_core)" for pin in outputs] + [f".{pin}({pin})" for pin in inputs]
+    wrapper = [
         "`default_nettype none",
-        "module ump_c2_1 (Y, A, B, VPWR, VGND, VPB, VNB);",
-        "    output Y;",
-        "    input  A, B, VPWR, VGND, VPB, VNB;",
-        "    wire   y;",
-        "    ump_c2_1_core core (.Y(y), .A(A), .B(B));",
-        "    assign Y = (VPWR === 1'b1 && VGND === 1'b0 && VPB === 1'b1 && VNB === 1'b0) ? y : 1'bx;",
-        "endmodule",
-        "`default_nettype wire",
-        "",
-    ])
-    path = work / "ump_c2_1_pp.v"
-    path.write_text(core + "\n" + wrapper)
+        f"module {name} ({', '.join(outputs + inputs)}, VPWR, VGND, VPB, VNB);",
+        f"    output {', '.join(outputs)};",
+        f"    input  {', '.join(inputs)}, VPWR, VGND, VPB, VNB;",
+        f"    wire   {', '.join(pin + '_core' for pin in outputs)};",
+        "    wire   on = VPWR === 1'b1 && VGND === 1'b0 && VPB === 1'b1 && VNB === 1'b0;",
+        f"    {name}_core core ({', '.join(wiring)});",
+    ]
+    wrapper += [f"    assign {pin} = on ? {pin}_core : 1'bx;" for pin in outputs]
+    wrapper += ["endmodule", "`default_nettype wire", ""]
+    path = work / f"{name}_pp.v"
+    path.write_text(core + "\n" + "\n".join(wrapper))
     return path
 
 
@@ -97,26 +119,28 @@ def netlist_build(netlist, work):
         raise BenchError(f"no {netlist}, run make block")
     text    = netlist.read_text()
     defines = ["FUNCTIONAL", "UNIT_DELAY=#1"]
-    c2      = C2
+    strip   = models()
 
     # power pins, when the flow wrote them
-    # The kit models take them under USE_POWER_PINS; the library's model has
-    # none, so a powered C-element gets a wrapper that passes x when unpowered.
+    # The kit models take them under USE_POWER_PINS; the library's models
+    # have none, so a powered strip cell gets a wrapper that passes x when
+    # unpowered.
     if POWER_PIN.search(text):
         defines.append("USE_POWER_PINS")
         if re.search(r"^\s*(input|inout)\s+VPWR\s*;", text, re.M):
             defines.append("BLOCK_POWER_PORTS")
-        if any(match[2] == "ump_c2_1" and POWER_PIN.search(match[4]) for match in cells(text)):
-            c2 = powered_c_element(work)
+        for name in strip:
+            if any(match[2] == name and POWER_PIN.search(match[4]) for match in cells(text)):
+                strip[name] = powered(name, work)
 
-    return [netlist, c2, *kit()], defines
+    return [netlist, *strip.values(), *kit()], defines
 
 
-def rtl_build():
-    sources = sorted(RTL.glob("*.v"))
+def rtl_build(rtl=RTL):
+    sources = sorted(rtl.glob("*.v"))
     if not sources:
-        raise BenchError(f"no RTL in {RTL}")
-    return [*sources, C2], []
+        raise BenchError(f"no RTL in {rtl}")
+    return [*sources, *models().values()], []
 
 
 # ---------------------------------------------------------------
@@ -163,7 +187,7 @@ def parse(text, cycles=CYCLES):
         if row and finished is None:
             if int(row[1]) != len(rows):
                 raise BenchError(f"line {number}: cycle {row[1]} where {len(rows)} was due")
-            rows.append((int(row[2], 16), None if row[3] == "x" else int(row[3])))
+            rows.append((int(row[2], 16), *(None if value == "x" else int(value) for value in row.groups()[2:])))
         elif done and finished is None:
             finished = int(done[1])
         else:
@@ -176,28 +200,36 @@ def parse(text, cycles=CYCLES):
     return rows
 
 
-def first_known(seed, count=64):
-    return next((n for n, cycle in enumerate(lfsr.outputs(seed, count)) if cycle.strip_c2 is not None), None)
+def shown(value):
+    return "x" if value is None else value
+
+
+def first_known(seed, fields=("strip_c2",), count=64):
+    cycles = lfsr.outputs(seed, count)
+    return next((n for n, cycle in enumerate(cycles) if all(getattr(cycle, field) is not None for field in fields)),
+                None)
 
 
 def compare(rows, seed=lfsr.RESET):
     problems = []
-    known    = first_known(seed)
-    if known is None or known > KNOWN_BY:
-        problems.append(f"seed {seed:04x}: strip_c2 unknown to the model past cycle {KNOWN_BY}")
+    for fields, limit in LIMITS:
+        known = first_known(seed, fields)
+        if known is None or known > limit:
+            problems.append(f"seed {seed:04x}: {' and '.join(fields)} unknown to the model past cycle {limit}")
 
     model = list(lfsr.outputs(seed, len(rows)))
-    for n, ((challenge, strip), expected) in enumerate(zip(rows, model)):
+    for n, ((challenge, *strip), expected) in enumerate(zip(rows, model)):
         if challenge != expected.challenge:
             problems.append(f"cycle {n}: challenge {challenge:04x}, model {expected.challenge:04x}")
-        if expected.strip_c2 is not None and strip != expected.strip_c2:
-            shown = "x" if strip is None else strip
-            problems.append(f"cycle {n}: strip_c2 {shown}, model {expected.strip_c2}")
+        for name, value, wanted in zip(STRIP, strip, expected[1:]):
+            if wanted is not None and value != wanted:
+                problems.append(f"cycle {n}: {name} {shown(value)}, model {wanted}")
     return problems
 
 
 def transcript(seed, cycles):
-    lines = [f"cycle {n} challenge {cycle.challenge:04x} strip_c2 {'x' if cycle.strip_c2 is None else cycle.strip_c2}"
+    lines = [f"cycle {n} challenge {cycle.challenge:04x} "
+             + " ".join(f"{name} {shown(value)}" for name, value in zip(STRIP, cycle[1:]))
              for n, cycle in enumerate(lfsr.outputs(seed, cycles + 1))]
     return "\n".join(lines + [f"done {cycles}"]) + "\n"
 
@@ -225,6 +257,17 @@ def invert_flop(text, part="u_lfsr.state"):
         inverter = f"\n sky130_fd_sc_hd__inv_1 broken_inv ({', '.join(wiring)});"
         return text[:match.start()] + "\n wire broken_q;" + flop + inverter + text[match.end():], name
     raise BenchError(f"no flop named {part} in the netlist")
+
+
+def swap_acks(text):
+    strip = [match for match in cells(text) if match[2] == "ump_hsc_1"]
+    if len(strip) != 1:
+        raise BenchError(f"{len(strip)} ump_hsc_1 instances, one expected")
+    swapped, count = re.subn(r"\.(WACK|RACK)(\s*\()", lambda pin: f".{'RACK' if pin[1] == 'WACK' else 'WACK'}{pin[2]}",
+                             strip[0][0])
+    if count != 2:
+        raise BenchError(f"{strip[0][3]}: {count} of WACK and RACK connected, both expected")
+    return text[:strip[0].start()] + swapped + text[strip[0].end():]
 
 
 def before_end(text, extra):
@@ -286,14 +329,32 @@ def test_netlist_matches_model(netlist_rows, rtl_rows):
 
 
 def test_netlist_matches_rtl(netlist_rows, rtl_rows):
-    differ = [f"cycle {n}: netlist {gate}, RTL {rtl}" for n, (gate, rtl) in enumerate(zip(netlist_rows, rtl_rows))
-              if gate != rtl]
+    # Where the model leaves the HSC unknown, after a swap of its requests,
+    # the result rests on the order in which the simulator applies two
+    # edges of one time step, so the two runs need not agree there.
+    model  = lfsr.outputs(lfsr.RESET, len(rtl_rows))
+    differ = []
+    for n, (gate, rtl, expected) in enumerate(zip(netlist_rows, rtl_rows, model)):
+        width = 1 + STRIP.index("strip_hsc_wack") if expected.strip_hsc_wack is None else len(gate)
+        if gate[:width] != rtl[:width]:
+            differ.append(f"cycle {n}: netlist {gate[:width]}, RTL {rtl[:width]}")
     assert not differ, summary(differ)
 
 
+def late_unknowns(rows):
+    limits = {field: limit for fields, limit in LIMITS for field in fields}
+    return [f"cycle {n}: {name} x" for n, (_, *strip) in enumerate(rows)
+            for name, value in zip(STRIP, strip) if value is None and n >= limits[name]]
+
+
 def test_strip_known_early(netlist_rows):
-    unknown = [n for n, (_, strip) in enumerate(netlist_rows) if strip is None and n >= KNOWN_BY]
-    assert not unknown, f"strip_c2 x at cycles {unknown[:10]}"
+    unknown = late_unknowns(netlist_rows)
+    assert not unknown, summary(unknown)
+
+
+def test_rtl_strip_known_early(rtl_rows):
+    unknown = late_unknowns(rtl_rows)
+    assert not unknown, summary(unknown)
 
 
 # ---------------------------------------------------------------
@@ -326,23 +387,50 @@ def test_physical_cells(tmp_path, powered):
     sources, defines = netlist_build(changed, tmp_path)
     assert ("USE_POWER_PINS" in defines) == powered
     assert ("BLOCK_POWER_PORTS" in defines) == powered
-    assert (sources[1].name == "ump_c2_1_pp.v") == powered
+    wrapped = ["ump_c2_1_pp.v", "ump_hsc_1_pp.v"] if powered else [C2.name, HSC.name]
+    assert [source.name for source in sources[1:3]] == wrapped
 
     problems = compare(parse(simulate(sources, defines, tmp_path)))
     assert not problems, summary(problems)
 
 
-def test_unpowered_c_element_fails(tmp_path):
+@pytest.mark.parametrize("name, fields", [("ump_c2_1", ("strip_c2",)), ("ump_hsc_1", ACKS)])
+def test_unpowered_strip_cell_fails(tmp_path, name, fields):
     if not NETLIST.is_file():
         pytest.fail(f"no {NETLIST}, run make block")
     text  = with_physical_cells(NETLIST.read_text())
-    strip = [match for match in cells(text) if match[2] == "ump_c2_1"]
+    strip = [match for match in cells(text) if match[2] == name]
     assert len(strip) == 1 and ".VPWR(VPWR)" in strip[0][0]
     cut   = tmp_path / "6_final.v"
     cut.write_text(text[:strip[0].start()] + strip[0][0].replace(".VPWR(VPWR)", ".VPWR(VGND)") + text[strip[0].end():])
 
     problems = compare(parse(simulate(*netlist_build(cut, tmp_path), tmp_path)))
-    assert any("strip_c2 x" in problem for problem in problems)
+    for field in fields:
+        assert any(f"{field} x" in problem for problem in problems), f"{name} unpowered, yet {field} matched"
+    others = [field for field in STRIP if field not in fields]
+    assert not [problem for problem in problems if any(field in problem for field in others)]
+
+
+def test_swapped_acks_fail_netlist(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}, run make block")
+    swapped = tmp_path / "6_final.v"
+    swapped.write_text(swap_acks(NETLIST.read_text()))
+
+    problems = compare(parse(simulate(*netlist_build(swapped, tmp_path), tmp_path)))
+    for field in ACKS:
+        assert any(f"{field} " in problem for problem in problems), f"WACK and RACK swapped, yet {field} matched"
+
+
+def test_swapped_acks_fail_rtl(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(RTL, rtl)
+    block = rtl / "ident_block.v"
+    block.write_text(swap_acks(block.read_text()))
+
+    problems = compare(parse(simulate(*rtl_build(rtl), tmp_path)))
+    for field in ACKS:
+        assert any(f"{field} " in problem for problem in problems), f"WACK and RACK swapped, yet {field} matched"
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -378,6 +466,14 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
         kit()
 
 
+def test_missing_hsc_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "HSC", tmp_path / "ump_hsc_1.v")
+    with pytest.raises(BenchError, match="no .*ump_hsc_1.v"):
+        simulate(*rtl_build(), tmp_path)
+    with pytest.raises(BenchError, match="no .*ump_hsc_1.v"):
+        powered("ump_hsc_1", tmp_path)
+
+
 def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="iverilog is not on PATH"):
@@ -393,7 +489,8 @@ def test_bench_error_fails(tmp_path):
 # transcript parser
 # ---------------------------------------------------------------
 
-GOOD = transcript(lfsr.RESET, CYCLES)
+GOOD  = transcript(lfsr.RESET, CYCLES)
+EXTRA = "cycle 1001 challenge 0000 strip_c2 0 strip_hsc_wack 0 strip_hsc_rack 1"
 
 
 def garble(text, old, new):
@@ -410,22 +507,28 @@ def test_good_transcript():
     GOOD.replace("done 1000\n", ""),
     garble(GOOD, "cycle 1000 ", "cycle 999 "),
     GOOD.replace("\ncycle 1000 challenge", "\ncycle 1001 challenge"),
-    GOOD.replace("done 1000", "cycle 1001 challenge 0000 strip_c2 0\ndone 1001"),
-    GOOD.replace("done 1000", "cycle 1001 challenge 0000 strip_c2 0\ndone 1000"),
+    GOOD.replace("done 1000", f"{EXTRA}\ndone 1001"),
+    GOOD.replace("done 1000", f"{EXTRA}\ndone 1000"),
     GOOD.replace("done 1000", "done 999"),
-    GOOD + "cycle 1001 challenge 0000 strip_c2 0\n",
+    GOOD + f"{EXTRA}\n",
     GOOD + "done 1000\n",
     GOOD + "ident_block_tb.v:60: $finish called at 10025000 (1ps)\n",
     garble(GOOD, "challenge ace1", "challenge acx1"),
     garble(GOOD, "challenge ace1", "challenge ACE1"),
     garble(GOOD, "challenge ace1", "challenge ace"),
-    garble(GOOD, "strip_c2 0\n", "strip_c2 z\n"),
-    garble(GOOD, "strip_c2 0\n", "strip_c2 0 \n"),
+    garble(GOOD, "strip_c2 0 ", "strip_c2 z "),
+    garble(GOOD, "strip_hsc_rack 1\n", "strip_hsc_rack 1 \n"),
+    garble(GOOD, "strip_hsc_wack 0 ", "strip_hsc_wack z "),
+    garble(GOOD, "strip_hsc_rack 1\n", "strip_hsc_rack 10\n"),
+    garble(GOOD, "strip_hsc_wack 0 strip_hsc_rack 1", "strip_hsc_rack 1 strip_hsc_wack 0"),
+    garble(GOOD, " strip_hsc_rack x\n", "\n"),
+    garble(GOOD, " strip_hsc_wack x strip_hsc_rack x\n", "\n"),
     "\n".join(GOOD.splitlines()[:CYCLES // 2]) + "\n",
     "\n".join(line for n, line in enumerate(GOOD.splitlines()) if n != 500) + "\n",
 ], ids=["empty", "no_done", "repeat", "skip", "row_past_limit", "extra_row", "done_short",
         "row_after_done", "second_done", "finish_message", "x_challenge", "upper_case", "short_challenge",
-        "z_strip", "trailing_blank", "truncated", "missing_row"])
+        "z_strip", "trailing_blank", "z_wack", "two_digit_rack", "acks_reordered", "no_rack", "no_acks",
+        "truncated", "missing_row"])
 def test_garbled_transcript_fails(text):
     with pytest.raises(BenchError):
         parse(text)
@@ -435,21 +538,69 @@ def test_garbled_transcript_fails(text):
 # comparison limits
 # ---------------------------------------------------------------
 
+def known_cycles(field, start, seed=lfsr.RESET):
+    return [n for n, cycle in enumerate(lfsr.outputs(seed, CYCLES + 1))
+            if n >= start and getattr(cycle, field) is not None]
+
+
+def replaced(row, field, value):
+    index = 1 + STRIP.index(field)
+    return row[:index] + (value,) + row[index + 1:]
+
+
 def test_challenge_mismatch_found():
     rows      = parse(GOOD)
-    rows[700] = (rows[700][0] ^ 0x0008, rows[700][1])
+    rows[700] = (rows[700][0] ^ 0x0008, *rows[700][1:])
     assert compare(rows) == [f"cycle 700: challenge {rows[700][0]:04x}, model {rows[700][0] ^ 0x0008:04x}"]
 
 
 def test_strip_mismatch_found():
-    rows      = parse(GOOD)
-    rows[300] = (rows[300][0], 1 - rows[300][1])
-    rows[301] = (rows[301][0], None)
+    # two cycles where the model knows strip_c2: a wrong level and an x
+    rows   = parse(GOOD)
+    known  = [n for n, cycle in enumerate(lfsr.outputs(lfsr.RESET, len(rows))) if n >= 300 and cycle.strip_c2 is not None]
+    first, second = known[:2]
+    rows[first]  = replaced(rows[first], "strip_c2", 1 - rows[first][1])
+    rows[second] = replaced(rows[second], "strip_c2", None)
     assert len(compare(rows)) == 2
 
 
-@pytest.mark.parametrize("known, passes", [(KNOWN_BY, True), (KNOWN_BY + 1, False)])
-def test_known_by_limit(known, passes):
-    seed = next((seed for seed in range(1, lfsr.MASK + 1) if first_known(seed) == known), None)
-    assert seed is not None, f"no seed with strip_c2 first known at cycle {known}"
-    assert (compare(parse(transcript(seed, 20), 20), seed) == []) == passes
+@pytest.mark.parametrize("field", ACKS)
+def test_ack_mismatch_found(field):
+    rows          = parse(GOOD)
+    flip, unknown = known_cycles(field, 300)[:2]
+    index         = 1 + STRIP.index(field)
+    rows[flip]    = replaced(rows[flip], field, 1 - rows[flip][index])
+    rows[unknown] = replaced(rows[unknown], field, None)
+    assert compare(rows) == [
+        f"cycle {flip}: {field} {rows[flip][index]}, model {1 - rows[flip][index]}",
+        f"cycle {unknown}: {field} x, model {parse(GOOD)[unknown][index]}",
+    ]
+
+
+def test_ack_unknown_to_model_not_compared():
+    # after a swap of the requests at rest, until both are low again
+    rows  = parse(GOOD)
+    skips = [n for n in range(KNOWN_BY_HSC, CYCLES + 1) if rows[n][2] is None]
+    assert skips
+    for n in skips:
+        rows[n] = replaced(replaced(rows[n], "strip_hsc_wack", 1), "strip_hsc_rack", 1)
+    assert compare(rows) == []
+
+
+@pytest.mark.parametrize("fields, limit", LIMITS, ids=["strip_c2", "strip_hsc"])
+@pytest.mark.parametrize("past", [False, True], ids=["at_limit", "past_limit"])
+def test_known_by_limit(fields, limit, past):
+    # a seed whose other strip outputs are known in time
+    def fits(seed):
+        if first_known(seed, fields) != limit + past:
+            return False
+        others = [(first_known(seed, other), bound) for other, bound in LIMITS if other != fields]
+        return all(known is not None and known <= bound for known, bound in others)
+
+    seed = next((seed for seed in range(1, lfsr.MASK + 1) if fits(seed)), None)
+    assert seed is not None, f"no seed with {' and '.join(fields)} first known at cycle {limit + past}"
+    problems = compare(parse(transcript(seed, 20), 20), seed)
+    if past:
+        assert problems == [f"seed {seed:04x}: {' and '.join(fields)} unknown to the model past cycle {limit}"]
+    else:
+        assert problems == []

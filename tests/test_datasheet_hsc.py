@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -133,16 +134,20 @@ def test_page(tmp_path, cdl):
 
 def test_rows_in_one_place(tmp_path, cdl):
     # every row of the cell's list is printed, at both corners, and is a
-    # figure that the bench measures
+    # specification row of a figure that the bench measures
     result, out = write(tmp_path, cdl)
     assert result.returncode == 0, result.stderr
     rows = sections(out.read_text())[8][1]
     measured = set(re.findall(r"^\.meas\s+tran\s+(\w+)", KIT_BENCH.read_text(), re.M | re.I))
+    with open(ROOT / "signoff" / "umpirecells.toml", "rb") as handle:
+        specs = {row["name"]: row["figure"] for row in tomllib.load(handle)["spec"]}
 
     assert [(row["Figure"], row["Corner"]) for row in rows[1:]] == [
         (label, corner) for label, *_ in PAGE.KIT_ROWS for corner in CORNERS]
     for _, own, theirs, *_ in PAGE.KIT_ROWS:
-        assert {own, theirs} <= measured, (own, theirs)
+        for name in (own, theirs):
+            bench, _, figure = specs[name].partition(".")
+            assert bench == "hsc_kit_compare" and figure in measured, (name, specs[name])
 
 
 # ---------------------------------------------------------------
@@ -355,7 +360,7 @@ def test_typed_number_in_copied_prose_fails(tmp_path, cdl, file, old, new, messa
 # ---------------------------------------------------------------
 
 @pytest.mark.parametrize("row", ["hsc_fire_w_ps,tt_025C_1v80,250.0,ps,layout\n",
-                                 "kit_energy_fj,ss_100C_1v60,70.0,fJ,layout\n"])
+                                 "kitctl_energy_fj,ss_100C_1v60,70.0,fJ,layout\n"])
 def test_missing_bench_value_fails(tmp_path, cdl, row):
     short = variant(tmp_path, COMPARE, row, "")
     result, out = write(tmp_path, cdl, compare=short)
@@ -367,7 +372,7 @@ def test_missing_bench_value_fails(tmp_path, cdl, row):
     assert not (tmp_path / "ump_hsc_1.figures").exists()
 
 
-@pytest.mark.parametrize("old, new", [("kit_fire_r_ps,ss_100C_1v60,560.0", "kit_fire_r_ps,ss_100C_1v60,0.0"),
+@pytest.mark.parametrize("old, new", [("kitctl_fire_r_ps,ss_100C_1v60,560.0", "kitctl_fire_r_ps,ss_100C_1v60,0.0"),
                                       ("hsc_energy_fj,tt_025C_1v80,60.0", "hsc_energy_fj,tt_025C_1v80,-60.0")])
 def test_bench_value_not_positive_fails(tmp_path, cdl, old, new):
     broken = variant(tmp_path, COMPARE, old, new)
@@ -427,7 +432,7 @@ def test_committed_bench_holds_the_kit_build():
 ])
 def test_losses_just_past_a_ratio_of_one(tmp_path, cdl, hsc, kit, sentence):
     values = variant(tmp_path, COMPARE, "hsc_energy_fj,tt_025C_1v80,60.0", f"hsc_energy_fj,tt_025C_1v80,{hsc}")
-    values = variant(tmp_path, values, "kit_energy_fj,tt_025C_1v80,90.0", f"kit_energy_fj,tt_025C_1v80,{kit}")
+    values = variant(tmp_path, values, "kitctl_energy_fj,tt_025C_1v80,90.0", f"kitctl_energy_fj,tt_025C_1v80,{kit}")
     result, out = write(tmp_path, cdl, compare=values)
     assert result.returncode == 0, result.stderr
     line = next(line for line in out.read_text().splitlines() if line.startswith("ump_hsc_1 loses"))

@@ -3,6 +3,10 @@
 # ---------------------------------------------------------------
 
 from collections import namedtuple
+from functools import lru_cache
+from itertools import product
+
+from umpirecells.protocol import FAST, Circuit, Signal, hsc_signals, pin, settle
 
 WIDTH = 16
 MASK  = (1 << WIDTH) - 1
@@ -12,7 +16,11 @@ RESET = 0xACE1                 # lfsr16 after rst_n
 STRIP_A = 3                    # challenge bits into u_strip_c2
 STRIP_B = 9
 
-Cycle = namedtuple("Cycle", "challenge strip_c2")
+HSC_WREQ = 5                   # challenge bits into u_strip_hsc
+HSC_RREQ = 12
+REQUESTS = ("WREQ", "RREQ")
+
+Cycle = namedtuple("Cycle", "challenge strip_c2 strip_hsc_wack strip_hsc_rack")
 
 
 class LfsrError(ValueError):
@@ -48,6 +56,55 @@ def c_element(a, b, held):
     return a if a == b else held
 
 
+def c_element_next(before, after, held):
+    """The C-element's state after its inputs move from before to after.
+
+    A swap, (0, 1) to (1, 0) or back, passes through (1, 1) or (0, 0) by
+    whichever input moves first, so the state after it is unknown.
+    """
+    if before is not None and before[0] != after[0] and before[1] != after[1] and after[0] != after[1]:
+        return None
+    return c_element(*after, held)
+
+
+# ---------------------------------------------------------------
+# strip HSC
+# ---------------------------------------------------------------
+
+# The keepers are (F, W, R) of protocol.hsc_signals, settled, with
+# WACK = W and RACK = !R.
+
+def hsc_ends(before, keepers, after):
+    """Settled keepers over every order of the request edges from before to after."""
+    # The requests move as fast signals, so their edges interleave with
+    # the HSC's own nodes in every order, a skew of any size included.
+    moving  = [Signal(name, FAST, lambda values, level=level: level) for name, level in zip(REQUESTS, after)]
+    circuit = Circuit("strip-hsc", moving + hsc_signals("", pin("WREQ"), pin("RREQ")))
+    return sorted({end[len(REQUESTS):] for end in settle(circuit, (*before, *keepers))})
+
+
+def hsc_forced(after):
+    """Settled keepers from each power-up code with the requests held at after."""
+    circuit = Circuit("strip-hsc", hsc_signals("", pin("WREQ"), pin("RREQ")), constants=dict(zip(REQUESTS, after)))
+    return sorted({end for code in product((0, 1), repeat=3) for end in settle(circuit, code)})
+
+
+@lru_cache(maxsize=None)
+def hsc_next(before, keepers, after):
+    # Unknown keepers stay unknown until the requests force one state. A
+    # swap of the requests at rest fires the HSC only if the rising one
+    # leads, so the keepers are unknown after it as well.
+    ends = hsc_forced(after) if keepers is None else hsc_ends(before, keepers, after)
+    return ends[0] if len(ends) == 1 else None
+
+
+def hsc_acks(keepers):
+    if keepers is None:
+        return None, None
+    _, w, r = keepers
+    return w, 1 - r
+
+
 # ---------------------------------------------------------------
 # sequences
 # ---------------------------------------------------------------
@@ -65,16 +122,21 @@ def states(seed, count):
     return run()
 
 
-# strip_c2 at cycle n is the C-element's state as it stood over cycle n-1:
-# the strip flop samples strip_c2_y on the same edge that moves the challenge.
+# A strip output at cycle n is its cell's state as it stood over cycle n-1:
+# the strip flops sample on the same edge that moves the challenge.
 def outputs(seed, count):
     check_seed(seed)
     check_count(count)
 
     def run():
-        held = None
+        held, keepers, inputs, before = None, None, None, None
         for challenge in states(seed, count):
-            yield Cycle(challenge, held)
-            held = c_element(bit(challenge, STRIP_A), bit(challenge, STRIP_B), held)
+            yield Cycle(challenge, held, *hsc_acks(keepers))
+            moved   = (bit(challenge, STRIP_A), bit(challenge, STRIP_B))
+            held    = c_element_next(inputs, moved, held)
+            inputs  = moved
+            after   = (bit(challenge, HSC_WREQ), bit(challenge, HSC_RREQ))
+            keepers = hsc_next(before, keepers, after)
+            before  = after
 
     return run()

@@ -1,9 +1,9 @@
 // ---------------------------------------------------------------
 // ident_block.v : identity and entropy block, first version
 // ---------------------------------------------------------------
-// The challenge register runs from a clock port until the handshake
-// controller exists. Every row cell of the library sits in the test
-// strip, driven from challenge bits and read by a kit flop.
+// The challenge register runs from a clock port until the two
+// handshake stages are built. Every row cell of the library sits in
+// the test strip, driven from challenge bits and read by a kit flop.
 
 `default_nettype none
 
@@ -11,7 +11,9 @@ module ident_block (
     input  wire        clk,
     input  wire        rst_n,
     output wire [15:0] challenge,
-    output reg         strip_c2
+    output reg         strip_c2,
+    output reg         strip_hsc_wack,
+    output reg         strip_hsc_rack
 );
 
     // challenge register
@@ -23,6 +25,8 @@ module ident_block (
 
     // test strip
     wire strip_c2_y;
+    wire strip_hsc_wack_y;
+    wire strip_hsc_rack_y;
 
     ump_c2_1 u_strip_c2 (
         .A (challenge[3]),
@@ -30,8 +34,18 @@ module ident_block (
         .Y (strip_c2_y)
     );
 
-    always @(posedge clk)
-        strip_c2 <= strip_c2_y;
+    ump_hsc_1 u_strip_hsc (
+        .WREQ (challenge[5]),
+        .RREQ (challenge[12]),
+        .WACK (strip_hsc_wack_y),
+        .RACK (strip_hsc_rack_y)
+    );
+
+    always @(posedge clk) begin
+        strip_c2       <= strip_c2_y;
+        strip_hsc_wack <= strip_hsc_wack_y;
+        strip_hsc_rack <= strip_hsc_rack_y;
+    end
 
 endmodule
 

@@ -18,11 +18,11 @@ KIT_NAME = "kit controller"
 
 # label, own figure, kit figure, ratio, unit, phrase
 KIT_ROWS = [
-    ("Firing from WREQ, to WACK (ps)",  "hsc_fire_w_ps",   "kit_fire_w_ps",   "fire_w_ratio",   "ps", "the firing from WREQ"),
-    ("Firing from RREQ, to RACK (ps)",  "hsc_fire_r_ps",   "kit_fire_r_ps",   "fire_r_ratio",   "ps", "the firing from RREQ"),
-    ("Write return, WREQ to WACK (ps)", "hsc_return_w_ps", "kit_return_w_ps", "return_w_ratio", "ps", "the write return"),
-    ("Read return, RREQ to RACK (ps)",  "hsc_return_r_ps", "kit_return_r_ps", "return_r_ratio", "ps", "the read return"),
-    ("Energy per handshake (fJ)",       "hsc_energy_fj",   "kit_energy_fj",   "energy_ratio",   "fJ", "energy"),
+    ("Firing from WREQ, to WACK (ps)",  "hsc_fire_w_ps",   "kitctl_fire_w_ps",   "fire_w_ratio",   "ps", "the firing from WREQ"),
+    ("Firing from RREQ, to RACK (ps)",  "hsc_fire_r_ps",   "kitctl_fire_r_ps",   "fire_r_ratio",   "ps", "the firing from RREQ"),
+    ("Write return, WREQ to WACK (ps)", "hsc_return_w_ps", "kitctl_return_w_ps", "return_w_ratio", "ps", "the write return"),
+    ("Read return, RREQ to RACK (ps)",  "hsc_return_r_ps", "kitctl_return_r_ps", "return_r_ratio", "ps", "the read return"),
+    ("Energy per handshake (fJ)",       "hsc_energy_fj",   "kitctl_energy_fj",   "energy_ratio",   "fJ", "energy"),
 ]
 
 PROTOCOL_TEXT = """\

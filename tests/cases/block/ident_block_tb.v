@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------
-// ident_block_tb.v : challenge and strip_c2 per clock
+// ident_block_tb.v : challenge and strip outputs per clock
 // ---------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -16,6 +16,8 @@ module ident_block_tb;
     reg         rst_n;
     wire [15:0] challenge;
     wire        strip_c2;
+    wire        strip_hsc_wack;
+    wire        strip_hsc_rack;
 
 `ifdef BLOCK_POWER_PORTS
     supply1 vpwr;
@@ -24,14 +26,21 @@ module ident_block_tb;
 
     ident_block dut (
 `ifdef BLOCK_POWER_PORTS
-        .VPWR      (vpwr),
-        .VGND      (vgnd),
+        .VPWR           (vpwr),
+        .VGND           (vgnd),
 `endif
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .challenge (challenge),
-        .strip_c2  (strip_c2)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .challenge      (challenge),
+        .strip_c2       (strip_c2),
+        .strip_hsc_wack (strip_hsc_wack),
+        .strip_hsc_rack (strip_hsc_rack)
     );
+
+    task row(input integer number);
+        $display("cycle %0d challenge %h strip_c2 %b strip_hsc_wack %b strip_hsc_rack %b",
+                 number, challenge, strip_c2, strip_hsc_wack, strip_hsc_rack);
+    endtask
 
     initial begin
         if (!$value$plusargs("cycles=%d", cycles) || cycles < 1)
@@ -45,13 +54,13 @@ module ident_block_tb;
         #(HALF)     rst_n = 1'b0;
         #(2 * HALF) rst_n = 1'b1;
         #(2 * HALF);
-        $display("cycle %0d challenge %h strip_c2 %b", 0, challenge, strip_c2);
+        row(0);
 
         // clock
         for (cycle = 1; cycle <= cycles; cycle = cycle + 1) begin
             #(HALF) clk = 1'b1;
             #(HALF) clk = 1'b0;
-            $display("cycle %0d challenge %h strip_c2 %b", cycle, challenge, strip_c2);
+            row(cycle);
         end
 
         $display("done %0d", cycles);
