@@ -31,6 +31,8 @@ POINT = (0.1223, 0.0233)
 
 # drain areas of the operating-point devices (um2), as in hand_op.sp
 OP_AREA = {"n": 0.174, "p": 0.1856}
+# widths (um) of the operating-point devices of hand_op.sp
+OP_WIDTH = {"n": 0.6, "p": 0.64}
 
 # stages of each output edge for an A edge with B enabling:
 # node, polarity that drives it, devices in series
@@ -119,7 +121,8 @@ def read_netlist(path=EXTRACTED, cell=CELL):
 
 
 def wiring(capacitors, node):
-    touching = [farads for first, second, farads in capacitors if node in (first, second)]
+    # SPICE ignores case, and Magic writes some inner nets in lower case
+    touching = [farads for first, second, farads in capacitors if node.lower() in (first.lower(), second.lower())]
     if not touching:
         raise HandError(f"no wiring capacitance on {node}")
     return sum(touching)
@@ -186,14 +189,15 @@ def operating_point(folder=FOLDER):
 
 def node_capacitance(node, capacitors, devices, devices_op):
     # Gate charge over Vgs and the junction at full reverse bias stand in
-    # for their averages over the swing; junctions scale by drain area.
+    # for their averages over the swing; gates scale by width, junctions
+    # by drain area.
     total = wiring(capacitors, node)
     for device in devices:
         kind = device["type"]
-        if device["gate"] == node:
-            total += devices_op["gate"][kind]
+        if device["gate"].lower() == node.lower():
+            total += devices_op["gate"][kind] * device["w"] / OP_WIDTH[kind]
         for side, area in (("drain", "ad"), ("source", "as")):
-            if device[side] == node:
+            if device[side].lower() == node.lower():
                 total += devices_op["junction"][kind] * device[area] / OP_AREA[kind]
     return total
 

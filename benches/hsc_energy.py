@@ -17,7 +17,7 @@ from benches.spice import SpiceError
 
 CELL      = "ump_hsc_1"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
-VALUES    = ROOT / "build" / "signoff" / "umpirecells.sim.hsc_kit_compare" / "spec" / "values.csv"
+VALUES    = ROOT / "build" / "signoff" / "umpirecells" / "spec" / "values.csv"
 BENCH     = ROOT / "benches" / "hsc_kit_compare.sp"
 CORNER    = "tt_025C_1v80"
 FIGURE    = "hsc_energy_fj"
@@ -29,33 +29,16 @@ FIGURE    = "hsc_energy_fj"
 NODES = ("Fb", "F", "Wb", "WACK", "Wbb", "Rb", "R", "RACK")
 LOADED = ("WACK", "RACK")
 
-# widths (um) of the operating-point devices of hand_op.sp
-OP_WIDTH = {"n": 0.6, "p": 0.64}
-
-
 # ---------------------------------------------------------------
 # estimate
 # ---------------------------------------------------------------
-
-def node_capacitance(node, capacitors, devices, devices_op):
-    # gate charge over Vgs per um of width, junctions per um2 of diffusion
-    total = hand.wiring(capacitors, node)
-    for device in devices:
-        kind = device["type"]
-        if device["gate"] == node:
-            total += devices_op["gate"][kind] * device["w"] / OP_WIDTH[kind]
-        for side, area in (("drain", "ad"), ("source", "as")):
-            if device[side] == node:
-                total += devices_op["junction"][kind] * device[area] / hand.OP_AREA[kind]
-    return total
-
 
 def estimate(load_pf, devices_op, netlist=EXTRACTED, vdd=hand.VDD):
     """Energy (fJ) of one handshake: C V^2 of every node that makes a
     whole swing, the loads on both acknowledges included, since the
     cell's supply charges them."""
     capacitors, devices = hand.read_netlist(netlist, CELL)
-    nodes = {node: node_capacitance(node, capacitors, devices, devices_op) for node in NODES}
+    nodes = {node: hand.node_capacitance(node, capacitors, devices, devices_op) for node in NODES}
     total = sum(nodes.values()) + len(LOADED) * load_pf * 1e-12
     return {"nodes_fF": {node: farads * 1e15 for node, farads in nodes.items()},
             "energy_fJ": total * vdd ** 2 * 1e15}
@@ -80,7 +63,7 @@ def bench_energy(path=VALUES, corner=CORNER, figure=FIGURE):
     """The bench's energy per handshake (fJ) at one corner."""
     path = Path(path)
     if not path.is_file():
-        raise HandError(f"no {path}, run signoff sim signoff/umpirecells.toml hsc_kit_compare")
+        raise HandError(f"no {path}, run signoff run signoff/umpirecells.toml")
     found = []
     with open(path) as handle:
         for row in csv.DictReader(handle):
