@@ -118,6 +118,12 @@ def on_rail(value, level, vdd):
 
 KEY = ("WREQ", "RREQ", "F", "W", "R")
 
+# the C-element's inner node and both keepers' nodes, labelled in the cell
+HELD = ("F", "Wb", "Rb")
+
+# their levels at reset, F, W and R low
+RESET = {"F": 0, "Wb": 1, "Rb": 1}
+
 
 def held_nodes(values):
     """Nodes that a keeper holds by feedback alone in a settled state,
@@ -126,7 +132,7 @@ def held_nodes(values):
     q = values["RREQ"] & (1 - values["R"])
     found = []
     if p + q == 1:
-        found.append(("Fb", 1 - values["F"]))
+        found.append(("F", values["F"]))
     if values["WREQ"]:
         found.append(("Wb", 1 - values["W"]))
     if values["RREQ"]:
@@ -223,8 +229,8 @@ def plan_of(vdd, order_list=None):
     pulse, flank = PULSE_STAGES * stage, EDGE * stage
     window = step
     levels = {"WREQ": 0, "RREQ": 0}
-    controls = {node: [(0.0, 0.0)] for node in ("Fb", "Wb", "Rb")}
-    targets = {node: [(0.0, 0.0)] for node in ("Fb", "Wb", "Rb")}
+    controls = {node: [(0.0, 0.0)] for node in HELD}
+    targets = {node: [(0.0, 0.0)] for node in HELD}
     cases, now = [], end
     for move in walk(order_list, held_states()):
         name, level = move["pin"], move["level"]
@@ -302,7 +308,7 @@ def deck(plan, vdd, header, netlist, corner):
     nodes = []
     for instance in INSTANCES:
         nodes += [f"v(WACK_{instance})=0", f"v(RACK_{instance})={vdd:g}"]
-        nodes += [f"v({node_of(instance, node)})={vdd:g}" for node in ("Fb", "Wb", "Rb")]
+        nodes += [f"v({node_of(instance, node)})={vdd * level:g}" for node, level in RESET.items()]
     lines += [
         "",
         f".nodeset {' '.join(nodes)}",

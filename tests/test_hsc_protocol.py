@@ -360,7 +360,7 @@ def test_held_nodes_from_the_model():
     states = bench.held_states()
     assert len(states) == 7
     assert sum(len(nodes) for nodes in states.values()) == 14
-    assert states[(1, 0, 0, 0, 0)] == [("Fb", 1), ("Wb", 1)]
+    assert states[(1, 0, 0, 0, 0)] == [("F", 0), ("Wb", 1)]
     assert states[(1, 1, 0, 1, 1)] == [("Wb", 0), ("Rb", 0)]
     assert (0, 0, 0, 0, 0) not in states
 
