@@ -74,5 +74,9 @@ def test_pins_keep_to_one_routing_layer(cell):
         assert len(layers & {"li1", "met1"}) == 1, f"{cell} {pin}: {sorted(layers)}"
 
 
-def test_hsc_wack_is_a_met1_pin():
-    assert pin_layers(ROOT / "lef" / "ump_hsc_1.lef")["WACK"] == {"met1"}
+@pytest.mark.parametrize("cell", ["ump_c2_1", "ump_hsc_1"])
+def test_signal_pins_on_li1(cell):
+    # a pin net with an mcon of its own would climb to a met1 pin
+    for pin, layers in pin_layers(ROOT / "lef" / f"{cell}.lef").items():
+        if not pin.startswith(("VP", "VG", "VN")):
+            assert layers == {"li1"}, f"{cell} {pin}: {sorted(layers)}"
