@@ -43,10 +43,10 @@ module ump_hsc_1 (WACK, RACK, WREQ, RREQ);
 
     // path delays
     specify
-        (WREQ => WACK) = (0.544, 0.193);
-        (RREQ => WACK) = (0.602, 0.602);
-        (WREQ => RACK) = (0.591, 0.591);
-        (RREQ => RACK) = (0.276, 0.643);
+        (WREQ => WACK) = (0.541, 0.196);
+        (RREQ => WACK) = (0.600, 0.600);
+        (WREQ => RACK) = (0.587, 0.587);
+        (RREQ => RACK) = (0.275, 0.640);
     endspecify
 
 endmodule
