@@ -21,30 +21,33 @@ The specification limits in signoff/umpirecells.limits.toml are locked, and sign
 
 ## 3. Cells
 
-The cells drawn so far are listed below with their figures from run datasheet@75b84aa (summary in doc/runs/). A C-element built from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to one input, which takes 10.010 um2 (the kit's typical Liberty) and an outside wire.
+The cells drawn so far are listed below with their figures from run datasheet@4f24bd0 (summary in doc/runs/). A C-element built from kit cells is sky130_fd_sc_hd__maj3_1 with its output fed back to one input, which takes 10.010 um2 (the kit's typical Liberty) and an outside wire. A handshake controller built from kit cells follows the same three stored nodes with two and2b_1, one maj3_1, two o21a_1 and one inv_1, which take 43.792 um2 together.
 
-| Cell     | Function                   | Height | Sites | Area (um2) | Kit equivalent (um2) | Datasheet |
-|----------|----------------------------|--------|-------|------------|----------------------|-----------|
-| ump_c2_1 | two-input Muller C-element | single | 7     | 8.758      | 10.010 (maj3_1)      | doc/cells/ump_c2_1.md |
+| Cell      | Function                   | Height | Sites | Transistors | Area (um2) | Kit equivalent (um2)   | Datasheet |
+|-----------|----------------------------|--------|-------|-------------|------------|------------------------|-----------|
+| ump_c2_1  | two-input Muller C-element | single | 7     | 12          | 8.758      | 10.010 (maj3_1)        | doc/cells/ump_c2_1.md |
+| ump_hsc_1 | handshake controller       | double | 17    | 40          | 42.541     | 43.792 (six kit cells) | doc/cells/ump_hsc_1.md |
 
 The same run simulates ump_c2_1 and maj3_1 fed back as extracted layouts at 122.3 ps input slew and 13 fF load (bench kit_compare). The ratios of ump_c2_1 to maj3_1 are 0.88 in area, 1.12 in A to Y rise delay, 0.63 in fall delay and 0.90 in energy per transition, each at the typical corner.
 
 The plan aimed at 6 sites for ump_c2_1. The cell is a static 12-transistor C-element with no ratioed keeper, so it holds its state at any supply. Its six gate columns need 7 sites at the kit's contacted poly pitch, and the one band of poly contacts leaves no room to fold it into 6. Its yb net runs in met1 for that reason.
 
+The reference paper gives its HSC an area of 5.25 NAND2 equivalents, which is 19.706 um2 with sky130_fd_sc_hd__nand2_1 (3.754 um2). ump_hsc_1 takes 2.16 times that, in 40 transistors, because every stored node is restored by static feedback and the acknowledges have the kit's drive 1. Against the kit-cell controller, simulated side by side as extracted layouts at 122.3 ps input slew and 10 fF on each acknowledge (bench hsc_kit_compare, same run), its ratios at the typical corner are 0.97 in area, 1.00 in the firing from WREQ, 1.13 in the firing from RREQ, 1.12 and 1.08 in the write and read returns, and 0.87 in energy per handshake. The cell first took 16 sites, with WACK carried in met1 to its keeper gate. The router then placed its own mcon on that pin over the cell's, so the cell was redrawn with every pin net in li1 and poly only, in 17 sites.
+
 ## 4. The routed block
 
 ident_block is the block in which the library's cells are placed and routed by OpenROAD-flow-scripts on the sky130hd platform (`make block`, configuration in block/). Its first version holds the 16-bit LFSR challenge register, synthesised into kit flops on a clock port, and the test strip, in which every row cell is driven from challenge bits and read by a kit flop. The strip's nets are dont_touch. `make gatesim` runs the routed netlist for 1,000 clocks in Icarus Verilog with the kit's models and compares it with the LFSR model in umpirecells/lfsr.py and with the RTL. The handshake stages, the race line and the ring will replace the clock port in later versions.
 
-The figures below come from run block@a2fd623 (summary in doc/runs/), which took 57 s on 2 cores. The cell count excludes fill cells.
+The figures below come from run block@08f83f1 (summary in doc/runs/), which took 51 s on 2 cores. The cell count excludes fill cells. The strip holds ump_c2_1 and ump_hsc_1, and ump_hsc_1 is placed on the unithddbl site across two of the kit's single-height rows.
 
 | Figure            | Value |
 |-------------------|-------|
 | Die (um)          | 60 by 60 |
-| Cells             | 71 (30 of them taps) |
-| Cell area (um2)   | 690.7 |
+| Cells             | 74 (30 of them taps) |
+| Cell area (um2)   | 772.0 |
 | Core area (um2)   | 2432.3 |
-| Utilisation (%)   | 28.4 |
-| Wire length (um)  | 856 |
+| Utilisation (%)   | 31.7 |
+| Wire length (um)  | 910 |
 
 The flow's own `make lvs` does not run as installed, so LVS of the block is left to the routed check of `signoff run`, which also runs DRC on the block's GDS.
 
