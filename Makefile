@@ -22,7 +22,7 @@ LIBS      := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/umpirecells__$(c
 
 DRAWING := umpirecells/rules.py umpirecells/stick.py umpirecells/compile.py
 
-.PHONY: all venv gds cdl lef lib views publish test unit signoff pending clean
+.PHONY: all venv gds cdl lef lib views publish test unit signoff faults pending clean
 .DELETE_ON_ERROR:
 
 all: gds cdl lef lib verilog datasheet block
@@ -141,6 +141,10 @@ unit: | $(PYTHON)
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the planted faults alone, for their stage time
+faults: all
+	signoff run $(CONFIG) --only faults
 
 
 pending:

@@ -96,7 +96,6 @@ def test_compile_command_writes_gds(tmp_path):
     "licon14_at",
     "licon14_side_at",
     "licon9_at",
-    "licon9_side_at",
     "diff_side_at",
 ])
 def test_at_limit_compiles(name):
@@ -110,11 +109,14 @@ def test_at_limit_compiles(name):
     ("licon5a_past",  (41, 10), "contact closer than licon.5a to the edge of band n"),
     ("off_diff",      (41, 10), "diffusion contact off the diffusion"),
     ("licon14_in",    (40, 11), "poly contact closer than licon.14 to diffusion"),
-    ("licon9_in",     (40, 11), "poly contact closer than licon.9 to diffusion"),
+    ("licon9_in",     (40, 11), "poly contact closer than licon.9 to the row's psdm"),
     ("diff_side_in",  None,     "diffusion of column 0 lies within 0.135 um of the cell side"),
     ("licon5a_side_past", (41, 13), "licon.5a"),
     ("licon14_side_in",   (43, 13), "poly contact closer than licon.14 to diffusion"),
-    ("licon9_side_in",    (42, 13), "poly contact closer than licon.9 to diffusion"),
+    # far enough from p diffusion for Magic's licon.9 plus psdm.5a,
+    # but inside the psdm stripe that spans the row
+    ("licon9_side_at",    (42, 13), "poly contact closer than licon.9 to the row's psdm"),
+    ("licon9_side_in",    (42, 13), "poly contact closer than licon.9 to the row's psdm"),
 ])
 def test_past_limit_stops(name, where, message):
     path   = case(name)

@@ -181,3 +181,31 @@ def test_single_height_rails_may_be_stated(tmp_path):
     path.write_text(text.replace("rail     VPWR    2.72", "rail     VPWR    2.60"))
     with pytest.raises(StickError, match="rail VPWR at 2.6 um is out of place; a single-height cell"):
         read(str(path))
+
+
+# ---------------------------------------------------------------
+# poly contacts against the upper row's mirrored psdm
+# ---------------------------------------------------------------
+
+HSC = ROOT / "cells" / "ump_hsc_1" / "ump_hsc_1.stick"
+
+
+def hsc_variant(tmp_path, old, new):
+    text = HSC.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "hsc.stick"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_upper_poly_contact_at_licon9_builds():
+    # upper contacts at 4.28: licon bottom 4.195, licon.9 above the psdm's edge at 4.085
+    assert "level    m       4.28" in HSC.read_text()
+    assert build(read(str(HSC))).name == "ump_hsc_1"
+
+
+def test_upper_poly_contact_inside_licon9_stops(tmp_path):
+    # 0.235 from p diffusion, as Magic checks licon.9, but 0.105 from the psdm
+    path = hsc_variant(tmp_path, "level    m       4.28", "level    m       4.275")
+    with pytest.raises(CompileError, match="poly contact closer than licon.9 to the row's psdm"):
+        build(read(str(path)))

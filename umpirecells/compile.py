@@ -171,7 +171,7 @@ def _run_at(tiles, x, y):
     return None
 
 
-def _check_contacts(stick, tiles):
+def _check_contacts(stick, tiles, flipped):
     cut = rule("licon.1") / 2
     for level in stick.order:
         y = stick.levels[level]
@@ -188,10 +188,18 @@ def _check_contacts(stick, tiles):
                                        f"to the edge of band {band.mark}")
             if mark == "o":
                 for kind, band, index, (x0, y0, x1, y1) in tiles:
-                    gap = (rule("licon.9") if kind == "p" else rule("licon.14")) + cut - 1e-9
+                    gap = rule("licon.14") + cut - 1e-9
                     if x0 - gap < x < x1 + gap and y0 - gap < y < y1 + gap:
                         raise CompileError(f"{_where(stick, 'li1', level, column)}: poly contact closer than "
-                                           f"{'licon.9' if kind == 'p' else 'licon.14'} to diffusion")
+                                           f"licon.14 to diffusion")
+                # The row's psdm spans the cell, so a poly contact keeps
+                # licon.9 from that stripe, not only from p diffusion.
+                # Magic checks it as licon.9 plus psdm.5a from p
+                # diffusion, and the KLayout deck not at all.
+                _, bottom, _, top = _mirror(_psdm(0.0), flipped)
+                if bottom - rule("licon.9") < y + cut - 1e-9 and y - cut + 1e-9 < top + rule("licon.9"):
+                    raise CompileError(f"{_where(stick, 'li1', level, column)}: poly contact closer than "
+                                       f"licon.9 to the row's psdm")
 
 
 # ---------------------------------------------------------------
@@ -219,7 +227,7 @@ def build(stick):
     for half, flipped in halves:
         tiles = _diffusion(half)
         _check_rows(half, tiles, flipped)
-        _check_contacts(half, tiles)
+        _check_contacts(half, tiles, flipped)
         _check_inside(half, tiles, width)
         for kind, band, index, box in tiles:
             _box(cell, "diff", *box)
@@ -246,13 +254,17 @@ def _mirror(box, flipped):
     return (x0, top - y1, x1, top - y0)
 
 
+def _psdm(width):
+    return (0, rules.PSDM_BOTTOM, width, rules.SINGLE_HEIGHT + rules.IMPLANT_OVERHANG)
+
+
 def _template(cell, width, flipped):
     # implants, well and threshold layer of one row
     over = rules.IMPLANT_OVERHANG
     top = rules.SINGLE_HEIGHT
     for name, box in (
         ("nsdm",  (0, -over, width, rules.NSDM_TOP)),
-        ("psdm",  (0, rules.PSDM_BOTTOM, width, top + over)),
+        ("psdm",  _psdm(width)),
         ("nwell", (-rules.NWELL_OVERHANG, rules.NWELL_BOTTOM, width + rules.NWELL_OVERHANG, top + rules.NWELL_OVERHANG)),
         ("hvtp",  (0, rules.HVTP_BOTTOM, width, top)),
     ):

@@ -53,7 +53,7 @@ RULES = {
     "licon.8a":   0.08,    # poly around poly contact, one direction
     "licon.11":   0.05,    # diff contact to standard-cell gate
     "licon.14":   0.19,    # poly contact to diff
-    "licon.9":    0.235,   # poly contact to p diff (with psdm.5a)
+    "licon.9":    0.11,    # poly contact to psdm
     "licon.15":   0.10,    # npc around poly contact
     "npc.1":      0.27,    # npc width
     "li.1":       0.17,    # li1 width
