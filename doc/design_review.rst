@@ -24,13 +24,15 @@ minor      2      DR-12, DR-13
 2. Build Status
 ===============
 
-The first cell, ump_c2_1, is drawn, characterised at both corners and placed
-in the first routed block, which runs its challenge register from a clock port.
-The HSC's protocol model and its circuit exist, and ump_hsc_1 is drawn. The
-tests of DR-5, DR-10, DR-12 and DR-13 exist, the last three in part, and DR-1,
-DR-15 and DR-17 have their model tests. All other tests wait for a later cell
-or issue, which is named in the status column of section 3. Each later issue
-updates this table as it adds the tests of its findings.
+The first two cells, ump_c2_1 and ump_hsc_1, are drawn, characterised at both
+corners and placed in the test strip of the first routed block, which runs its
+challenge register from a clock port. The HSC's protocol bench runs on the
+extracted cell at both corners, and both planted HSC faults are caught. The
+tests of DR-1, DR-2, DR-5, DR-10, DR-12, DR-13 and DR-17 exist, DR-10, DR-12
+and DR-13 in part, DR-15 has its model test and DR-18 its first measurement.
+All other tests wait for a later cell or issue, which is named in the status
+column of section 3. Each later issue updates this table as it adds the tests
+of its findings.
 
 3. Findings and Coverage
 ========================
@@ -54,13 +56,13 @@ test exists yet.
      - From WREQ = RREQ = 1, WACK = 0 and RACK = 1, a half-fired code of a two-node HSC equals a keeper-blocked one. RACK carries about 40 fF of LFSR clock load against about 2 fF on WACK, so WACK wins at ss, RACK is restored high and the pipeline deadlocks.
      - A third stored node F that both keepers follow. The protocol model moves one signal at a time and reaches 19 states with no disabled transition (plan, sections 2.1 and 2.2).
      - Protocol-model unit test that flags the two-node equations and passes the three-node ones. hsc_protocol at both corners with 2 fF on one acknowledge and the largest Liberty load on the other, both ways round.
-     - Model built. tests/test_protocol.py reports both disabled moves of the two-node equations at WREQ = RREQ = 1, W = R = 0, finds 19 states with no disabled move and no shared code for the three-node ones, and shows that a code without F joins the half-fired state with the blocked one. tests/test_hsc_schematic.py runs the schematic of ump_hsc_1 through every legal order at tt, ss and 0.6 V. hsc_protocol waits for the extracted cell.
+     - Model built. tests/test_protocol.py reports both disabled moves of the two-node equations at WREQ = RREQ = 1, W = R = 0, finds 19 states with no disabled move and no shared code for the three-node ones, and shows that a code without F joins the half-fired state with the blocked one. tests/test_hsc_schematic.py runs the schematic of ump_hsc_1 through every legal order at tt, ss and 0.6 V. In run signoff@2f8bcf1 the bench hsc_protocol ran the extracted cell through all 12 legal orders at both corners, each order twice with 2 fF on one acknowledge and the largest Liberty load on the other, with 0 misses and both keeper-blocked cases run.
    * - DR-2
      - major
      - A keeper with its feedback cut leaks about 2 pA onto 3 to 5 fF and holds its node for hundreds of microseconds. A protocol bench stepping every few nanoseconds sees correct acknowledges and hsc_protocol_misses stays 0.
      - Locked row hsc_keeper_restore sets each keeper-held node 40% of VDD off its rail and requires it to return. The keeper fault names this row, and held nodes are labelled in the top cell (plan, sections 7.2 and 7.4).
      - ``signoff run --only spec,faults`` with the keeper patch. restore_misses is 0 on the clean copy and at least 1 on the patched one, at both corners.
-     - Not built yet, waits for the HSC.
+     - Built. In run signoff@2f8bcf1 restore_misses is 0 at both corners on the clean cell, and the planted fault hsc_cut_keeper (MN16's gate tied to VGND, so Rb holds only on charge) gives 3 at both corners and is caught by hsc_keeper_restore. tests/test_hsc_protocol.py shows the escape itself on the schematic: with the write keeper's feedback cut, every order still passes and only the restore figure fails.
    * - DR-3
      - major
      - Two samples at two corners, with a typical reference for each slow run, add up to 1,624 challenges. At about 4 ns a challenge and 0.2 to 0.6 s/ns this is 20 to 60 CPU-minutes, more than the whole ``signoff run`` slot.
@@ -150,13 +152,13 @@ test exists yet.
      - Signoff applies a statetable once for each input change. A table written from the three-node equations goes from (F W R) = (0 0 0) to (1 0 0) on a firing and predicts WACK = 0 and RACK = 1, while the circuit settles at (0 1 1), so a correct cell fails the logic check.
      - The statetable gives settled next states of W and R only, since F is 0 in all stable states (plan, section 2.2).
      - Unit test applying the table once to each of the 16 single-input changes from the 8 stable states against the model, then ``signoff run --only logic,liberty,arcs`` on ump_hsc_1 at both corners.
-     - Table built. tests/test_hsc_function.py applies it once to all 16 changes against the model and fails a table that never fires. The logic, liberty and arcs checks wait for the characterisation of ump_hsc_1.
+     - Table built. tests/test_hsc_function.py applies it once to all 16 changes against the model and fails a table that never fires. In run signoff@2f8bcf1 the logic, liberty and arcs checks pass with ump_hsc_1 characterised at both corners.
    * - DR-18
      - major
      - With five or six faults on two cores, each copy gets one core. A replay of block_run (2 samples of about 820 ns) takes 5 to 16 minutes, so the faults stage takes 8 to 18 minutes against 6 budgeted and CI comes to 52 to 65 minutes.
      - Planted cases are ``[[fault]]`` entries whose ``command`` runs a short bench of 16 to 32 challenges at tt. The faults stage is budgeted at 10 minutes and is measured under ``taskset -c 0,1`` in the issue that adds to it (plan, sections 7.4 and 8).
      - Stage times printed by .ci/run from a full ``make test`` under ``taskset -c 0,1``.
-     - Not built yet, waits for the routed block and its planted cases.
+     - Measured in part. The faults stage with the two HSC faults took 94 s under ``taskset -c 0,1`` (run faults@4d7c5ac), within their share of the 10-minute budget. The four faults of later cells and the CI total wait for their issues.
 
 4. Written Deviation
 ====================
