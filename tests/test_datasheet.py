@@ -24,24 +24,12 @@ sys.path.insert(0, str(ROOT))
 from umpirecells import datasheet, libread
 from umpirecells.datasheet import DatasheetError
 
+import datasheet_steps as steps
+from datasheet_steps import printed_numbers, variant
+
 
 def write(tmp_path, compare=CASES / "compare.csv", libs=LIBS, lef=LEF, cdl=CDL, bench=BENCH, kit=KIT):
-    out = tmp_path / "ump_c2_1.md"
-    figures = tmp_path / "ump_c2_1.figures"
-    command = [sys.executable, "-m", "umpirecells.datasheet", "ump_c2_1", "--run", "datasheet@test",
-               "--libs", *map(str, libs), "--compare", str(compare), "--lef", str(lef), "--cdl", str(cdl),
-               "--bench", str(bench), "--kit-lib", str(kit), "--picture", "ump_c2_1.png",
-               "--out", str(out), "--figures", str(figures)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return result, out
-
-
-def variant(tmp_path, source, old, new, name=None):
-    text = source.read_text()
-    assert text.count(old) == 1, f"{old!r} is not in {source.name} exactly once"
-    path = tmp_path / (name or source.name)
-    path.write_text(text.replace(old, new))
-    return path
+    return steps.write(tmp_path, "ump_c2_1", libs, compare, lef, cdl, bench, kit)
 
 
 @pytest.fixture(autouse=True)
@@ -432,30 +420,8 @@ def test_tables_match_liberty(tmp_path):
 # figures for the run summary
 # ---------------------------------------------------------------
 
-NUMBER = re.compile(r"(?<![\w.@])-?\d+(?:\.\d+)?(?!\.?\w)")
-
-
-def printed_numbers(text):
-    # headings and the function table's logic levels are not figures
-    kept, section = [], None
-    for line in text.splitlines():
-        if line.startswith("#"):
-            section = line.split()[1] if line.startswith("## ") else section
-            continue
-        if section == "1." and line.startswith("|"):
-            continue
-        kept.append(line)
-    return NUMBER.findall("\n".join(kept))
-
-
 def read_figures(path):
-    lines = path.read_text().splitlines()
-    assert lines[0].startswith("# ump_c2_1.figures :") and "generated" in lines[1]
-    rows = [line.split() for line in lines if not line.startswith("#")]
-    assert all(len(row) == 3 for row in rows), rows
-    names = [name for name, _, _ in rows]
-    assert len(names) == len(set(names))
-    return rows
+    return steps.read_figures(path, "ump_c2_1")
 
 
 @pytest.mark.parametrize("cdl", [CDL, CASES / "cells.cdl"])

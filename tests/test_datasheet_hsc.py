@@ -6,7 +6,6 @@ import importlib.util
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -30,6 +29,9 @@ sys.path.insert(0, str(ROOT))
 from umpirecells import datasheet, libread, netlist, protocol
 from umpirecells.datasheet import DatasheetError
 
+import datasheet_steps as steps
+from datasheet_steps import variant
+
 
 def load(path, name):
     spec = importlib.util.spec_from_file_location(name, path)
@@ -50,22 +52,7 @@ def cdl(tmp_path):
 
 
 def write(tmp_path, cdl, compare=COMPARE, libs=LIBS, lef=LEF, bench=BENCH, kit=KIT):
-    out = tmp_path / "ump_hsc_1.md"
-    figures = tmp_path / "ump_hsc_1.figures"
-    command = [sys.executable, "-m", "umpirecells.datasheet", CELL, "--run", "datasheet@test",
-               "--libs", *map(str, libs), "--compare", str(compare), "--lef", str(lef), "--cdl", str(cdl),
-               "--bench", str(bench), "--kit-lib", str(kit), "--picture", "ump_hsc_1.png",
-               "--out", str(out), "--figures", str(figures)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return result, out
-
-
-def variant(tmp_path, source, old, new, name=None):
-    text = source.read_text()
-    assert text.count(old) == 1, f"{old!r} is not in {source.name} exactly once"
-    path = tmp_path / (name or source.name)
-    path.write_text(text.replace(old, new))
-    return path
+    return steps.write(tmp_path, CELL, libs, compare, lef, cdl, bench, kit)
 
 
 def page_in(tmp_path, cdl, file=None, old=None, new=None):
@@ -299,32 +286,16 @@ def test_outputs_against_the_model(tmp_path, cdl):
 # figures for the run summary
 # ---------------------------------------------------------------
 
-NUMBER   = re.compile(r"(?<![\w.@])-?\d+(?:\.\d+)?(?!\.?\w)")
+# the section numbers of citations are not figures either
 CITATION = re.compile(r"\bsections? \d+(?:\.\d+)*(?:(?:, | and )\d+(?:\.\d+)*)*")
 
 
 def printed_numbers(text):
-    # headings, the logic levels of the protocol tables and the section
-    # numbers of citations are not figures
-    kept, section = [], None
-    for line in text.splitlines():
-        if line.startswith("#"):
-            section = line.split()[1] if line.startswith("## ") else section
-            continue
-        if section == "1." and line.startswith("|"):
-            continue
-        kept.append(CITATION.sub("", line))
-    return NUMBER.findall("\n".join(kept))
+    return steps.printed_numbers(text, CITATION)
 
 
 def read_figures(path):
-    lines = path.read_text().splitlines()
-    assert lines[0].startswith("# ump_hsc_1.figures :") and "generated" in lines[1]
-    rows = [line.split() for line in lines if not line.startswith("#")]
-    assert all(len(row) == 3 for row in rows), rows
-    names = [name for name, _, _ in rows]
-    assert len(names) == len(set(names))
-    return rows
+    return steps.read_figures(path, CELL)
 
 
 def test_every_printed_number_is_a_figure(tmp_path, cdl):

@@ -18,12 +18,11 @@ CELL    = "ump_hsc_1"
 
 sys.path.insert(0, str(ROOT))
 from benches import spice
-from benches.hsc_protocol import timing
+from benches.hsc_protocol import on_rail, pwl, timing
 from benches.spice import SpiceError
 from umpirecells import netlist, protocol
 
 LOAD = 10e-15
-RAIL = 0.10
 
 # Steps come from the bench's stage budgets. Here the acknowledges are
 # sampled half a step after each edge and again just before the next.
@@ -51,17 +50,9 @@ RESET_NODES = {
 WORKERS = 4
 
 
-def on_rail(value, level, vdd):
-    return abs(value - level * vdd) <= RAIL * vdd
-
-
 # ---------------------------------------------------------------
 # deck
 # ---------------------------------------------------------------
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
-
 
 def plan_of(orders, vdd):
     """Measures of one corner and what the model expects of each."""
@@ -251,18 +242,6 @@ def test_every_move_settles_within_seven_stages(run):
 # ---------------------------------------------------------------
 # limits and planted readings
 # ---------------------------------------------------------------
-
-@pytest.mark.parametrize("value, level, result", [
-    (0.1799, 0, True),
-    (0.1801, 0, False),
-    (1.6201, 1, True),
-    (1.6199, 1, False),
-    (1.9000, 1, True),
-    (-0.100, 0, True),
-])
-def test_rail_limits(value, level, result):
-    assert on_rail(value, level, 1.8) == result
-
 
 @pytest.mark.parametrize("found", [
     [(2e-9, "a"), (1e-9, "b")],
