@@ -214,7 +214,9 @@ def build(stick):
         raise CompileError(f"{stick.path}:{number}:{start}: {error}") from None
 
     # a double-height cell is two single-height halves, the upper one
-    # flipped about the middle rail as the kit's rows alternate
+    # flipped about the middle rail as the kit's rows alternate, or
+    # drawn as the lower one's half-turn
+    turned = stick.height == "double" and stick.halves["upper"].turn_of is not None
     if stick.height == "double":
         halves = [(stick.halves["lower"], False), (stick.halves["upper"], True)]
         height = rules.DOUBLE_HEIGHT
@@ -225,6 +227,9 @@ def build(stick):
     cell = gdstk.Cell(stick.cell)
 
     for half, flipped in halves:
+        if half.turn_of is not None:
+            continue
+        start = len(cell.polygons)
         tiles = _diffusion(half)
         _check_rows(half, tiles, flipped)
         _check_contacts(half, tiles, flipped)
@@ -236,14 +241,22 @@ def build(stick):
             for box in _plane_shapes(half, plane):
                 _box(cell, LINE_LAYER[plane], *box)
         _cuts(cell, half, width)
+        if turned:
+            cell.add(*[_turn(polygon, width, height) for polygon in cell.polygons[start:]])
 
     _box(cell, "areaid_sc", 0, 0, width, height)
     _box(cell, "boundary", 0, 0, width, height)
     _rails(cell, width, height)
     for half, _ in halves:
-        _pins(cell, half)
+        _pins(cell, half, width, height)
     _merge(cell)
     return cell
+
+
+def _turn(polygon, width, height):
+    # half-turn about the cell centre; the rails and outline are their own image
+    points = [(snap(width - x), snap(height - y)) for x, y in polygon.points]
+    return gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype)
 
 
 def _mirror(box, flipped):
@@ -336,23 +349,34 @@ def _rails(cell, width, height):
         cell.add(gdstk.Label(net, (rules.RAIL_MCON_X0, y), layer=label[0], texttype=label[1]))
 
 
-def _pins(cell, stick):
-    li_layer, li_type = layer("li1")
+def _pins(cell, stick, width, height):
+    # a turned half's marks stand at the half-turn of their point on
+    # the lower half's grid, over the turned li1
+    grid = stick.turn_of or stick
     rectangles = [gdstk.rectangle((snap(a), snap(b)), (snap(c), snap(d)))
-                  for a, b, c, d in _plane_shapes(stick, "li1")]
+                  for a, b, c, d in _plane_shapes(grid, "li1")]
+    if stick.turn_of is not None:
+        rectangles = [_turn(rectangle, width, height) for rectangle in rectangles]
     merged = gdstk.boolean(rectangles, [], "or")
+
+    def place(mark):
+        x, y = grid.columns[mark.column], grid.levels[mark.level]
+        if stick.turn_of is not None:
+            x, y = snap(width - x), snap(height - y)
+        return (x, y)
+
     label_layer, label_type = layer("li1_lbl")
     # Magic takes a port from the pin rectangle under its label and
     # follows the li1 from there, so one square at the label is enough
     half = rule("li.1") / 2
     for pin in stick.pins:
-        point = (stick.columns[pin.column], stick.levels[pin.level])
+        point = place(pin)
         if not any(polygon.contain(point) for polygon in merged):
             raise CompileError(f"{stick.path}:{pin.line}: pin {pin.name} has no li1 under it")
         _box(cell, "li1_pin", *_square(*point, half))
         cell.add(gdstk.Label(pin.name, point, layer=label_layer, texttype=label_type))
     for mark in stick.labels:
-        point = (stick.columns[mark.column], stick.levels[mark.level])
+        point = place(mark)
         if not any(polygon.contain(point) for polygon in merged):
             raise CompileError(f"{stick.path}:{mark.line}: label {mark.name} has no li1 under it")
         cell.add(gdstk.Label(mark.name, point, layer=label_layer, texttype=label_type))

@@ -25,10 +25,16 @@ ARMS = {
 
 HEIGHTS = ("single", "double")
 
-HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin", "label", "rail", "half")
+HEADER_KEYS = ("cell", "kit", "height", "sites", "columns", "level", "band", "diff", "pin", "label", "rail", "half",
+               "turn")
 
 # keys of the whole cell; the others belong to a half of a double-height cell
 CELL_KEYS = ("cell", "kit", "height", "rail", "half")
+
+# A turned upper half is the lower half rotated by 180 degrees about
+# the cell centre, so it holds only its own pins and labels, placed on
+# the lower half's grid.
+TURNED_KEYS = ("pin", "label", "half")
 
 # rail template (um): single height, and double height with the upper
 # row flipped, as the kit places a cell over two rows
@@ -88,6 +94,7 @@ class Stick:
     rails: list = field(default_factory=list)
     halves: dict = field(default_factory=dict)
     half: str = ""
+    turn_of: object = field(default=None, repr=False, compare=False)
 
     def mark(self, plane, level, column):
         return self.planes[plane][level][column]
@@ -134,6 +141,10 @@ def read(path):
         words = _fields(text)
         key, key_column = words[0]
 
+        if target.turn_of is not None and key not in TURNED_KEYS:
+            _fail(path, number, key_column, f"'{key}' has no place in a turned half, "
+                  f"which holds only pin and label lines")
+
         if key == "plane":
             if len(words) != 2 or words[1][0] not in PLANES:
                 _fail(path, number, key_column, f"plane must be one of {', '.join(PLANES)}")
@@ -157,6 +168,9 @@ def read(path):
         if key == "half":
             target = _open_half(stick, words, number)
             continue
+        if key == "turn":
+            _turn_half(stick, target, words, number)
+            continue
         if key in CELL_KEYS:
             _read_header(stick, words, number)
         elif stick.height == "double" and target is stick and key in HEADER_KEYS:
@@ -167,7 +181,11 @@ def read(path):
     if stick.height == "double":
         for half in stick.halves.values():
             half.cell, half.kit, half.height = stick.cell, stick.kit, "single"
-            _check(half)
+            if half.turn_of is None:
+                _check(half)
+            else:
+                half.sites = half.turn_of.sites
+                _check_pins(half, half.turn_of)
         _check_double(stick)
     else:
         _check(stick)
@@ -189,6 +207,21 @@ def _open_half(stick, words, number):
     half.where["half"] = (number, words[1][1])
     stick.halves[name] = half
     return half
+
+
+def _turn_half(stick, target, words, number):
+    path = stick.path
+    key, column = words[0]
+    if target is stick or target.half != "upper":
+        _fail(path, number, column, "turn belongs to half upper of a double-height cell")
+    if len(words) != 1:
+        _fail(path, number, words[1][1], "turn takes no value")
+    if "lower" not in stick.halves:
+        _fail(path, number, column, "turn needs half lower given above it")
+    if (target.sites or target.columns or target.levels or target.bands or target.diff
+            or target.planes or target.pins or target.labels):
+        _fail(path, number, column, "turn must come first in its half")
+    target.turn_of = stick.halves["lower"]
 
 
 def _read_header(stick, words, number):
@@ -267,12 +300,13 @@ def _read_header(stick, words, number):
         # a label names an inner net for probes and is no port
         need(3)
         name, level = values[0][0], values[2][0]
+        grid = stick.turn_of or stick
         if not values[1][0].isdigit():
             _fail(path, number, values[1][1], f"{key} column must be a whole number")
         index = int(values[1][0])
-        if index >= len(stick.columns):
+        if index >= len(grid.columns):
             _fail(path, number, values[1][1], f"{key} column {index} is past the last column")
-        if level not in stick.levels:
+        if level not in grid.levels:
             _fail(path, number, values[2][1], f"{key} level {level} is not a level")
         (stick.pins if key == "pin" else stick.labels).append(Pin(name, index, level, number))
     else:
@@ -341,10 +375,16 @@ def _check(stick):
                 number, start = stick.where["met1"][level]
                 _fail(path, number, start + index, "an mcon 'm' needs li1 under it")
 
+    _check_pins(stick, stick)
+
+
+def _check_pins(stick, grid):
+    # a turned half's marks stand on the lower half's li1
+    path = stick.path
     names = [pin.name for pin in stick.pins + stick.labels]
     for word, marks in (("pin", stick.pins), ("label", stick.labels)):
         for pin in marks:
-            if stick.planes["li1"][pin.level][pin.column] == ".":
+            if grid.planes["li1"][pin.level][pin.column] == ".":
                 _fail(path, pin.line, 1, f"{word} {pin.name} is not on li1")
             if names.count(pin.name) > 1:
                 _fail(path, pin.line, 1, f"{word} {pin.name} given twice")
