@@ -5,9 +5,9 @@
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-CELLS   := ump_c2_1 ump_hsc_1
+CELLS   := ump_c2_1 ump_hsc_1 ump_mutex_1
 # cells with Liberty, Verilog and a datasheet so far
-CHARACTERISED := ump_c2_1 ump_hsc_1
+CHARACTERISED := ump_c2_1 ump_hsc_1 ump_mutex_1
 CONFIG  := signoff/umpirecells.toml
 
 BUILD   := build
@@ -98,7 +98,7 @@ block: $(BLOCK)/6_final.odb
 
 # The flow reads the committed LEF and Liberty, which sign-off holds
 # equal to the rebuilt ones, and the GDS as now drawn.
-$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) lef/ump_c2_1.lef lef/ump_hsc_1.lef lib/umpirecells__tt_025C_1v80.lib \
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) lib/umpirecells__tt_025C_1v80.lib \
 		| $(PYTHON)
 	rm -rf $(BLOCK)/flow
 	mkdir -p $(BLOCK)/flow
@@ -178,10 +178,13 @@ PDK_ROOT   ?= /opt/pdk
 RUN        ?= datasheet@$(shell git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)
 KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# kit comparison bench of each characterised cell
-KIT_BENCH.ump_c2_1  := kit_compare
-KIT_BENCH.ump_hsc_1 := hsc_kit_compare
-VALUES      = $(BUILD)/signoff/umpirecells.sim.$(KIT_BENCH.$1)/spec/values.csv
+# kit comparison bench of each characterised cell, and the benches
+# whose figures its page prints beside it
+KIT_BENCH.ump_c2_1    := kit_compare
+KIT_BENCH.ump_hsc_1   := hsc_kit_compare
+KIT_BENCH.ump_mutex_1 := mutex_kit_compare
+PAGE_BENCHES.ump_mutex_1 := mutex mutex_filter
+VALUES      = $(foreach bench,$(KIT_BENCH.$1) $(PAGE_BENCHES.$1),$(BUILD)/signoff/umpirecells.sim.$(bench)/spec/values.csv)
 COMPARE    := $(foreach cell,$(CHARACTERISED),$(call VALUES,$(cell)))
 DATASHEETS := $(CHARACTERISED:%=$(BUILD)/doc/cells/%.md)
 FIGURES    := $(CHARACTERISED:%=$(BUILD)/doc/cells/%.figures)
@@ -191,8 +194,12 @@ PICTURES   := $(CHARACTERISED:%=$(BUILD)/doc/cells/%.png)
 
 datasheet: $(DATASHEETS) $(FIGURES) $(PICTURES)
 
-# each cell against its kit build, the cell extracted
+# each cell against its kit build, the cell extracted, and the
+# command benches of a page
 $(BUILD)/signoff/umpirecells.sim.%/spec/values.csv: $(LIBS) benches/%.sp $(CONFIG)
+	signoff sim $(CONFIG) $*
+
+$(BUILD)/signoff/umpirecells.sim.%/spec/values.csv: $(LIBS) benches/%.py $(CONFIG)
 	signoff sim $(CONFIG) $*
 
 $(BUILD)/doc/cells/%.png: $(BUILD)/gds/%.gds umpirecells/render.py

@@ -569,15 +569,22 @@ def blocked_table(case, orders):
 # ---------------------------------------------------------------
 
 def function_table(function):
-    inputs = function.INPUTS
+    inputs  = function.INPUTS
+    outputs = list(function.OUTPUTS)
+    words   = {"L": "0", "H": "1", "-": "any"}
     rows = []
     for row in function.STATETABLE:
         levels, _, after = (part.split() for part in row.split(":"))
-        shown = {"L": "0", "H": "1", "N": "no change"}[after[0]]
-        rows.append("| " + " | ".join(["0" if level == "L" else "1" for level in levels] + [shown]) + " |")
-    output = next(iter(function.OUTPUTS))
-    head = "| " + " | ".join(inputs + [output]) + " |"
-    rule = "|" + "|".join(["---"] * (len(inputs) + 1)) + "|"
+        shown = []
+        for output in outputs:
+            state = function.OUTPUTS[output]
+            level = after[function.STATES.index(state.lstrip("!"))]
+            if state.startswith("!") and level in "LH":
+                level = "H" if level == "L" else "L"
+            shown.append({"L": "0", "H": "1", "N": "no change"}[level])
+        rows.append("| " + " | ".join([words[level] for level in levels] + shown) + " |")
+    head = "| " + " | ".join(inputs + outputs) + " |"
+    rule = "|" + "|".join(["---"] * (len(inputs) + len(outputs))) + "|"
     return "\n".join([head, rule, *rows])
 
 
@@ -952,6 +959,34 @@ def text_section(sheet):
     return {}
 
 
+def figures_section(sheet):
+    """Bench figures by corner, as tables named in the page's FIGURE_TABLES."""
+    figures = sheet.figures
+    tables  = sheet.setting("FIGURE_TABLES")
+
+    def value(row, corner):
+        try:
+            return sheet.values[row, corner]
+        except KeyError:
+            raise DatasheetError(f"datasheet: no figure {row} at {corner} in the bench values") from None
+
+    def make(name):
+        if name not in tables:
+            raise DatasheetError(f"datasheet: {sheet.where} has no figure table {name}")
+        rows = []
+        for label, row, unit, digits in tables[name]:
+            rows.append([label] + [figures.add(f"bench.{row}.{corner}", f"{value(row, corner):.{digits}f}", unit)
+                                   for corner in CORNERS])
+        return table(["Figure", *[f"{corner}" for corner in CORNERS]], rows)
+
+    class Tables(dict):
+        def __missing__(self, name):
+            self[name] = sheet.once(f"figures.{name}", lambda: make(name))
+            return self[name]
+
+    return {"table": Tables}
+
+
 # builder, its own text (None where the cell must give one)
 BUILDERS = {
     "function":  (function_section,  'The output follows the table below, where "no change" means that '
@@ -971,6 +1006,7 @@ BUILDERS = {
     "sizing":    (sizing_section,    "{sizing}"),
     "kit":       (kit_section,       None),
     "text":      (text_section,      None),
+    "figures":   (figures_section,   None),
 }
 
 
@@ -1015,7 +1051,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--run", required=True)
     parser.add_argument("--libs", nargs=2, required=True, metavar=("TT", "SS"))
-    parser.add_argument("--compare", required=True)
+    parser.add_argument("--compare", required=True, nargs="+")
     parser.add_argument("--lef", required=True)
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--bench", required=True)
@@ -1030,7 +1066,14 @@ def main(argv=None):
             if not Path(path).is_file():
                 raise DatasheetError(f"datasheet: no Liberty {path}")
             libraries[corner] = read_liberty(path)
-        text, figures = page(args.cell, args.run, libraries, compare_values(args.compare), args.lef,
+        values = {}
+        for path in args.compare:
+            found = compare_values(path)
+            twice = sorted(f"{row} at {where}" for row, where in set(found) & set(values))
+            if twice:
+                raise DatasheetError(f"datasheet: {path} repeats {', '.join(twice)}")
+            values.update(found)
+        text, figures = page(args.cell, args.run, libraries, values, args.lef,
                              args.picture, args.cdl, args.bench, args.kit_lib)
     except (DatasheetError, LibertyReadError, protocol.ProtocolError) as error:
         print(error, file=sys.stderr)

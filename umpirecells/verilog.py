@@ -53,6 +53,37 @@ MODELS = {
             "assign RACK = !r;",
         ],
     },
+    "ump_mutex_1": {
+        "description": "request/grant mutex",
+        "ports":       [("G1", "output"), ("G2", "output"), ("R1", "input"), ("R2", "input")],
+        # a grant follows its own request, or is handed over when the
+        # other request falls
+        "paths": [
+            ("R1", "G1", ("rise", "fall")),
+            ("R2", "G1", ("rise",)),
+            ("R2", "G2", ("rise", "fall")),
+            ("R1", "G2", ("rise",)),
+        ],
+        "body": [
+            "// grants, settled",
+            "reg g1, g2;",
+            "",
+            "// Requests rising in one time step are a tie, which the cell",
+            "// resolves in unbounded time, so both grants go unknown until",
+            "// a request falls.",
+            "always @(R1 or R2)",
+            "    if (!R1 || !R2) begin",
+            "        g1 = R1;",
+            "        g2 = R2;",
+            "    end else if (g1 !== 1'b1 && g2 !== 1'b1) begin",
+            "        g1 = 1'bx;",
+            "        g2 = 1'bx;",
+            "    end",
+            "",
+            "assign G1 = g1;",
+            "assign G2 = g2;",
+        ],
+    },
 }
 
 SUPPLIES = [("supply1", "VPWR"), ("supply0", "VGND"), ("supply1", "VPB"), ("supply0", "VNB")]
