@@ -10,9 +10,10 @@ export VERILOG_FILES = $(BLOCK_DIR)/rtl/ident_block.v $(BLOCK_DIR)/rtl/lfsr16.v
 export SDC_FILE      = $(BLOCK_DIR)/ident_block.sdc
 
 # the library's views
-export ADDITIONAL_LEFS  = $(ROOT_DIR)/lef/ump_c2_1.lef $(ROOT_DIR)/lef/ump_hsc_1.lef
+export ADDITIONAL_LEFS  = $(ROOT_DIR)/lef/ump_c2_1.lef $(ROOT_DIR)/lef/ump_hsc_1.lef $(ROOT_DIR)/lef/ump_mutex_1.lef
 export ADDITIONAL_LIBS  = $(ROOT_DIR)/lib/umpirecells__tt_025C_1v80.lib
-export ADDITIONAL_GDS   = $(ROOT_DIR)/build/gds/ump_c2_1.gds $(ROOT_DIR)/build/gds/ump_hsc_1.gds
+export ADDITIONAL_GDS   = $(ROOT_DIR)/build/gds/ump_c2_1.gds $(ROOT_DIR)/build/gds/ump_hsc_1.gds \
+                          $(ROOT_DIR)/build/gds/ump_mutex_1.gds
 export ADDITIONAL_SITES = unithddbl
 
 # floorplan

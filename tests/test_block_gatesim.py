@@ -16,6 +16,7 @@ NETLIST = ROOT / "build" / "block" / "6_final.v"
 RTL     = ROOT / "block" / "rtl"
 C2      = ROOT / "verilog" / "ump_c2_1.v"
 HSC     = ROOT / "verilog" / "ump_hsc_1.v"
+MUTEX   = ROOT / "verilog" / "ump_mutex_1.v"
 BENCH   = ROOT / "tests" / "cases" / "block" / "ident_block_tb.v"
 
 sys.path.insert(0, str(ROOT))
@@ -24,20 +25,24 @@ from umpirecells import lfsr
 CYCLES       = 1000
 KNOWN_BY     = 4    # strip_c2 known from this cycle on
 KNOWN_BY_HSC = 4    # strip_hsc_wack and strip_hsc_rack first known by this cycle
+KNOWN_BY_MUTEX = 4  # strip_mutex_g1 and strip_mutex_g2 first known by this cycle
 HANG         = 600  # seconds; guards a stuck simulator, the run is bounded by CYCLES
 
-STRIP  = ("strip_c2", "strip_hsc_wack", "strip_hsc_rack")
+STRIP  = ("strip_c2", "strip_hsc_wack", "strip_hsc_rack", "strip_mutex_g1", "strip_mutex_g2")
 ACKS   = ("strip_hsc_wack", "strip_hsc_rack")
-LIMITS = [(("strip_c2",), KNOWN_BY), (ACKS, KNOWN_BY_HSC)]
+GRANTS = ("strip_mutex_g1", "strip_mutex_g2")
+LIMITS = [(("strip_c2",), KNOWN_BY), (ACKS, KNOWN_BY_HSC), (GRANTS, KNOWN_BY_MUTEX)]
 
 # strip cells, outputs then inputs
 PORTS = {
     "ump_c2_1":  (["Y"], ["A", "B"]),
     "ump_hsc_1": (["WACK", "RACK"], ["WREQ", "RREQ"]),
+    "ump_mutex_1": (["G1", "G2"], ["R1", "R2"]),
 }
 
 ROW       = re.compile(r"cycle (\d+) challenge ([0-9a-f]{4}) strip_c2 ([01x]) "
-                       r"strip_hsc_wack ([01x]) strip_hsc_rack ([01x])")
+                       r"strip_hsc_wack ([01x]) strip_hsc_rack ([01x]) "
+                       r"strip_mutex_g1 ([01x]) strip_mutex_g2 ([01x])")
 DONE      = re.compile(r"done (\d+)")
 INSTANCE  = re.compile(r"^(\s*)(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
 POWER_PIN = re.compile(r"\.(VPWR|VGND|VPB|VNB)\s*\(\s*(\\\S+|[^)\s]+)\s*\)")
@@ -85,7 +90,7 @@ def cells(text):
 
 
 def models():
-    return {"ump_c2_1": C2, "ump_hsc_1": HSC}
+    return {"ump_c2_1": C2, "ump_hsc_1": HSC, "ump_mutex_1": MUTEX}
 
 
 def powered(name, work):
@@ -329,22 +334,38 @@ def test_netlist_matches_model(netlist_rows, rtl_rows):
 
 
 def test_netlist_matches_rtl(netlist_rows, rtl_rows):
-    # Where the model leaves the HSC unknown, after a swap of its requests,
-    # the result rests on the order in which the simulator applies two
-    # edges of one time step, so the two runs need not agree there.
+    # Where the model leaves a strip cell unknown, after a swap of the
+    # HSC's requests or a tie at the mutex, the result rests on the order
+    # in which the simulator applies two edges of one time step, so the
+    # two runs need not agree there.
     model  = lfsr.outputs(lfsr.RESET, len(rtl_rows))
     differ = []
     for n, (gate, rtl, expected) in enumerate(zip(netlist_rows, rtl_rows, model)):
-        width = 1 + STRIP.index("strip_hsc_wack") if expected.strip_hsc_wack is None else len(gate)
-        if gate[:width] != rtl[:width]:
-            differ.append(f"cycle {n}: netlist {gate[:width]}, RTL {rtl[:width]}")
+        known = [k for k, value in enumerate(expected) if k == 0 or value is not None]
+        if [gate[k] for k in known] != [rtl[k] for k in known]:
+            differ.append(f"cycle {n}: netlist {gate}, RTL {rtl}")
     assert not differ, summary(differ)
 
 
-def late_unknowns(rows):
+def late_unknowns(rows, seed=lfsr.RESET):
+    # A tie at the strip mutex leaves both grants unknown in the model and
+    # x in the simulation until a request falls, so those cycles pass.
     limits = {field: limit for fields, limit in LIMITS for field in fields}
+    model  = list(lfsr.outputs(seed, len(rows)))
     return [f"cycle {n}: {name} x" for n, (_, *strip) in enumerate(rows)
-            for name, value in zip(STRIP, strip) if value is None and n >= limits[name]]
+            for name, value, wanted in zip(STRIP, strip, model[n][1:])
+            if value is None and n >= limits[name] and wanted is not None]
+
+
+def test_late_unknown_found_only_where_the_model_knows():
+    rows  = parse(GOOD)
+    model = list(lfsr.outputs(lfsr.RESET, len(rows)))
+    tie   = next(n for n in range(KNOWN_BY_MUTEX, CYCLES + 1) if model[n].strip_mutex_g1 is None)
+    known = next(n for n in range(KNOWN_BY_MUTEX, CYCLES + 1) if model[n].strip_mutex_g1 is not None)
+    assert late_unknowns(rows) == []
+    rows[known] = replaced(rows[known], "strip_mutex_g1", None)
+    assert late_unknowns(rows) == [f"cycle {known}: strip_mutex_g1 x"]
+    assert rows[tie][4] is None
 
 
 def test_strip_known_early(netlist_rows):
@@ -387,14 +408,14 @@ def test_physical_cells(tmp_path, powered):
     sources, defines = netlist_build(changed, tmp_path)
     assert ("USE_POWER_PINS" in defines) == powered
     assert ("BLOCK_POWER_PORTS" in defines) == powered
-    wrapped = ["ump_c2_1_pp.v", "ump_hsc_1_pp.v"] if powered else [C2.name, HSC.name]
-    assert [source.name for source in sources[1:3]] == wrapped
+    wrapped = ["ump_c2_1_pp.v", "ump_hsc_1_pp.v", "ump_mutex_1_pp.v"] if powered else [C2.name, HSC.name, MUTEX.name]
+    assert [source.name for source in sources[1:4]] == wrapped
 
     problems = compare(parse(simulate(sources, defines, tmp_path)))
     assert not problems, summary(problems)
 
 
-@pytest.mark.parametrize("name, fields", [("ump_c2_1", ("strip_c2",)), ("ump_hsc_1", ACKS)])
+@pytest.mark.parametrize("name, fields", [("ump_c2_1", ("strip_c2",)), ("ump_hsc_1", ACKS), ("ump_mutex_1", GRANTS)])
 def test_unpowered_strip_cell_fails(tmp_path, name, fields):
     if not NETLIST.is_file():
         pytest.fail(f"no {NETLIST}, run make block")
@@ -431,6 +452,28 @@ def test_swapped_acks_fail_rtl(tmp_path):
     problems = compare(parse(simulate(*rtl_build(rtl), tmp_path)))
     for field in ACKS:
         assert any(f"{field} " in problem for problem in problems), f"WACK and RACK swapped, yet {field} matched"
+
+
+def swap_grants(text):
+    strip = [match for match in cells(text) if match[2] == "ump_mutex_1"]
+    if len(strip) != 1:
+        raise BenchError(f"{len(strip)} ump_mutex_1 instances, one expected")
+    swapped, count = re.subn(r"\.(G1|G2)(\s*\()", lambda pin: f".{'G2' if pin[1] == 'G1' else 'G1'}{pin[2]}",
+                             strip[0][0])
+    if count != 2:
+        raise BenchError(f"{strip[0][3]}: {count} of G1 and G2 connected, both expected")
+    return text[:strip[0].start()] + swapped + text[strip[0].end():]
+
+
+def test_swapped_grants_fail_rtl(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(RTL, rtl)
+    block = rtl / "ident_block.v"
+    block.write_text(swap_grants(block.read_text()))
+
+    problems = compare(parse(simulate(*rtl_build(rtl), tmp_path)))
+    for field in GRANTS:
+        assert any(f"{field} " in problem for problem in problems), f"G1 and G2 swapped, yet {field} matched"
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -490,7 +533,8 @@ def test_bench_error_fails(tmp_path):
 # ---------------------------------------------------------------
 
 GOOD  = transcript(lfsr.RESET, CYCLES)
-EXTRA = "cycle 1001 challenge 0000 strip_c2 0 strip_hsc_wack 0 strip_hsc_rack 1"
+EXTRA = ("cycle 1001 challenge 0000 strip_c2 0 strip_hsc_wack 0 strip_hsc_rack 1 "
+         "strip_mutex_g1 0 strip_mutex_g2 0")
 
 
 def garble(text, old, new):
@@ -517,18 +561,21 @@ def test_good_transcript():
     garble(GOOD, "challenge ace1", "challenge ACE1"),
     garble(GOOD, "challenge ace1", "challenge ace"),
     garble(GOOD, "strip_c2 0 ", "strip_c2 z "),
-    garble(GOOD, "strip_hsc_rack 1\n", "strip_hsc_rack 1 \n"),
+    garble(GOOD, "strip_mutex_g2 0\n", "strip_mutex_g2 0 \n"),
     garble(GOOD, "strip_hsc_wack 0 ", "strip_hsc_wack z "),
-    garble(GOOD, "strip_hsc_rack 1\n", "strip_hsc_rack 10\n"),
+    garble(GOOD, "strip_hsc_rack 1 ", "strip_hsc_rack 10 "),
     garble(GOOD, "strip_hsc_wack 0 strip_hsc_rack 1", "strip_hsc_rack 1 strip_hsc_wack 0"),
-    garble(GOOD, " strip_hsc_rack x\n", "\n"),
-    garble(GOOD, " strip_hsc_wack x strip_hsc_rack x\n", "\n"),
+    garble(GOOD, " strip_hsc_rack x strip", " strip"),
+    garble(GOOD, " strip_hsc_wack x strip_hsc_rack x strip", " strip"),
+    garble(GOOD, "strip_mutex_g1 1 ", "strip_mutex_g1 z "),
+    garble(GOOD, "strip_mutex_g1 1 strip_mutex_g2 0", "strip_mutex_g2 0 strip_mutex_g1 1"),
+    garble(GOOD, " strip_mutex_g1 x strip_mutex_g2 x\n", "\n"),
     "\n".join(GOOD.splitlines()[:CYCLES // 2]) + "\n",
     "\n".join(line for n, line in enumerate(GOOD.splitlines()) if n != 500) + "\n",
 ], ids=["empty", "no_done", "repeat", "skip", "row_past_limit", "extra_row", "done_short",
         "row_after_done", "second_done", "finish_message", "x_challenge", "upper_case", "short_challenge",
         "z_strip", "trailing_blank", "z_wack", "two_digit_rack", "acks_reordered", "no_rack", "no_acks",
-        "truncated", "missing_row"])
+        "z_grant", "grants_reordered", "no_grants", "truncated", "missing_row"])
 def test_garbled_transcript_fails(text):
     with pytest.raises(BenchError):
         parse(text)
@@ -564,8 +611,8 @@ def test_strip_mismatch_found():
     assert len(compare(rows)) == 2
 
 
-@pytest.mark.parametrize("field", ACKS)
-def test_ack_mismatch_found(field):
+@pytest.mark.parametrize("field", ACKS + GRANTS)
+def test_output_mismatch_found(field):
     rows          = parse(GOOD)
     flip, unknown = known_cycles(field, 300)[:2]
     index         = 1 + STRIP.index(field)
@@ -587,7 +634,17 @@ def test_ack_unknown_to_model_not_compared():
     assert compare(rows) == []
 
 
-@pytest.mark.parametrize("fields, limit", LIMITS, ids=["strip_c2", "strip_hsc"])
+def test_grant_unknown_to_model_not_compared():
+    # after both requests rise in one cycle, until one falls
+    rows  = parse(GOOD)
+    skips = [n for n in range(KNOWN_BY_MUTEX, CYCLES + 1) if rows[n][4] is None]
+    assert skips
+    for n in skips:
+        rows[n] = replaced(replaced(rows[n], "strip_mutex_g1", 1), "strip_mutex_g2", 1)
+    assert compare(rows) == []
+
+
+@pytest.mark.parametrize("fields, limit", LIMITS, ids=["strip_c2", "strip_hsc", "strip_mutex"])
 @pytest.mark.parametrize("past", [False, True], ids=["at_limit", "past_limit"])
 def test_known_by_limit(fields, limit, past):
     # a seed whose other strip outputs are known in time

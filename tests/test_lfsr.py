@@ -52,14 +52,15 @@ def test_first_states():
 def test_first_outputs():
     # bits 3 and 9 agree low, low, differ, agree high
     # bits 5 and 12 go 10, 01, 01, 00, 00, 11: the HSC is forced at rest, then fires
+    # bits 7 and 14 go 10, 10, 10, 01, 01, 00: the mutex grants follow
     assert list(lfsr.outputs(lfsr.RESET, 7)) == [
-        (0xACE1, None, None, None),
-        (0x59C3, 0,    None, None),
-        (0xB387, 0,    None, None),
-        (0x670F, 0,    None, None),
-        (0xCE1E, 1,    0,    1),
-        (0x9C3C, 1,    0,    1),
-        (0x3879, 1,    1,    0),
+        (0xACE1, None, None, None, None, None),
+        (0x59C3, 0,    None, None, 1,    0),
+        (0xB387, 0,    None, None, 1,    0),
+        (0x670F, 0,    None, None, 1,    0),
+        (0xCE1E, 1,    0,    1,    0,    1),
+        (0x9C3C, 1,    0,    1,    0,    1),
+        (0x3879, 1,    1,    0,    0,    0),
     ]
 
 
@@ -177,7 +178,7 @@ def test_unknown_after_swap_until_both_low():
     # bits 5 and 12 at rest go 10, 01, 00
     cycles = list(lfsr.outputs(0x0041, 9))
     assert [requests(cycle) for cycle in cycles[5:8]] == [(1, 0), (0, 1), (0, 0)]
-    assert [cycle[2:] for cycle in cycles[5:]] == [(0, 1), (0, 1), (None, None), (0, 1)]
+    assert [cycle[2:4] for cycle in cycles[5:]] == [(0, 1), (0, 1), (None, None), (0, 1)]
 
 
 def test_bench_run_covers_every_move():
@@ -218,3 +219,36 @@ def test_strip_outputs_known_together():
 ])
 def test_c_element_after_a_move(before, after, held, expected):
     assert lfsr.c_element_next(before, after, held) == expected
+
+
+# ---------------------------------------------------------------
+# mutex after two requests move at once
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("before, grants, after, expected", [
+    ((0, 0), (0, 0), (1, 1), None),      # a tie: unknown until a request falls
+    ((1, 0), (1, 0), (1, 1), (1, 0)),    # the other request waits
+    ((0, 1), (0, 1), (1, 1), (0, 1)),
+    ((0, 1), (0, 1), (1, 0), (1, 0)),    # a swap ends granted either way
+    ((1, 0), (1, 0), (0, 1), (0, 1)),
+    ((1, 1), (1, 0), (0, 1), (0, 1)),    # the waiting side is handed the grant
+    ((1, 1), (0, 1), (1, 0), (1, 0)),
+    ((1, 1), None, (1, 1), None),        # unknown stays unknown while both are high
+    ((1, 1), None, (1, 0), (1, 0)),
+    (None, None, (1, 1), None),          # no earlier requests
+    (None, None, (0, 0), (0, 0)),
+])
+def test_mutex_after_a_move(before, grants, after, expected):
+    assert lfsr.mutex_next(before, grants, after) == expected
+
+
+@pytest.mark.parametrize("grants", [(0, 0), (1, 1)])
+def test_mutex_impossible_grants_fail(grants):
+    with pytest.raises(ValueError, match="grants"):
+        lfsr.mutex_next((1, 1), grants, (1, 1))
+
+
+def test_mutex_grants_never_both_high():
+    for cycle in lfsr.outputs(lfsr.RESET, 2000):
+        assert (cycle.strip_mutex_g1, cycle.strip_mutex_g2) != (1, 1)
+        assert (cycle.strip_mutex_g1 is None) == (cycle.strip_mutex_g2 is None)

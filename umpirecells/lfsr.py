@@ -20,7 +20,10 @@ HSC_WREQ = 5                   # challenge bits into u_strip_hsc
 HSC_RREQ = 12
 REQUESTS = ("WREQ", "RREQ")
 
-Cycle = namedtuple("Cycle", "challenge strip_c2 strip_hsc_wack strip_hsc_rack")
+MUTEX_R1 = 7                   # challenge bits into u_strip_mutex
+MUTEX_R2 = 14
+
+Cycle = namedtuple("Cycle", "challenge strip_c2 strip_hsc_wack strip_hsc_rack strip_mutex_g1 strip_mutex_g2")
 
 
 class LfsrError(ValueError):
@@ -106,6 +109,29 @@ def hsc_acks(keepers):
 
 
 # ---------------------------------------------------------------
+# strip mutex
+# ---------------------------------------------------------------
+
+def mutex_next(before, grants, after):
+    """Settled grants (G1, G2) after the requests move from before to after.
+
+    With one request low the other's grant follows its request, whatever
+    the order of the edges. Both requests high hold a grant already
+    given, and both rising from low together are a tie, which the cell
+    resolves in unbounded time, so the grants are unknown until a
+    request falls.
+    """
+    r1, r2 = after
+    if not (r1 and r2):
+        return r1, r2
+    if grants is None or before is None or before == (0, 0):
+        return None
+    if grants in ((1, 0), (0, 1)):
+        return grants
+    raise ValueError(f"grants {grants} after requests {before}")
+
+
+# ---------------------------------------------------------------
 # sequences
 # ---------------------------------------------------------------
 
@@ -130,13 +156,17 @@ def outputs(seed, count):
 
     def run():
         held, keepers, inputs, before = None, None, None, None
+        grants, requested = None, None
         for challenge in states(seed, count):
-            yield Cycle(challenge, held, *hsc_acks(keepers))
+            yield Cycle(challenge, held, *hsc_acks(keepers), *(grants or (None, None)))
             moved   = (bit(challenge, STRIP_A), bit(challenge, STRIP_B))
             held    = c_element_next(inputs, moved, held)
             inputs  = moved
             after   = (bit(challenge, HSC_WREQ), bit(challenge, HSC_RREQ))
             keepers = hsc_next(before, keepers, after)
             before  = after
+            moved     = (bit(challenge, MUTEX_R1), bit(challenge, MUTEX_R2))
+            grants    = mutex_next(requested, grants, moved)
+            requested = moved
 
     return run()

@@ -13,7 +13,9 @@ module ident_block (
     output wire [15:0] challenge,
     output reg         strip_c2,
     output reg         strip_hsc_wack,
-    output reg         strip_hsc_rack
+    output reg         strip_hsc_rack,
+    output reg         strip_mutex_g1,
+    output reg         strip_mutex_g2
 );
 
     // challenge register
@@ -27,6 +29,8 @@ module ident_block (
     wire strip_c2_y;
     wire strip_hsc_wack_y;
     wire strip_hsc_rack_y;
+    wire strip_mutex_g1_y;
+    wire strip_mutex_g2_y;
 
     ump_c2_1 u_strip_c2 (
         .A (challenge[3]),
@@ -41,10 +45,19 @@ module ident_block (
         .RACK (strip_hsc_rack_y)
     );
 
+    ump_mutex_1 u_strip_mutex (
+        .R1 (challenge[7]),
+        .R2 (challenge[14]),
+        .G1 (strip_mutex_g1_y),
+        .G2 (strip_mutex_g2_y)
+    );
+
     always @(posedge clk) begin
         strip_c2       <= strip_c2_y;
         strip_hsc_wack <= strip_hsc_wack_y;
         strip_hsc_rack <= strip_hsc_rack_y;
+        strip_mutex_g1 <= strip_mutex_g1_y;
+        strip_mutex_g2 <= strip_mutex_g2_y;
     end
 
 endmodule

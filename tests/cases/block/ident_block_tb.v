@@ -18,6 +18,8 @@ module ident_block_tb;
     wire        strip_c2;
     wire        strip_hsc_wack;
     wire        strip_hsc_rack;
+    wire        strip_mutex_g1;
+    wire        strip_mutex_g2;
 
 `ifdef BLOCK_POWER_PORTS
     supply1 vpwr;
@@ -34,12 +36,15 @@ module ident_block_tb;
         .challenge      (challenge),
         .strip_c2       (strip_c2),
         .strip_hsc_wack (strip_hsc_wack),
-        .strip_hsc_rack (strip_hsc_rack)
+        .strip_hsc_rack (strip_hsc_rack),
+        .strip_mutex_g1 (strip_mutex_g1),
+        .strip_mutex_g2 (strip_mutex_g2)
     );
 
     task row(input integer number);
-        $display("cycle %0d challenge %h strip_c2 %b strip_hsc_wack %b strip_hsc_rack %b",
-                 number, challenge, strip_c2, strip_hsc_wack, strip_hsc_rack);
+        $display({"cycle %0d challenge %h strip_c2 %b strip_hsc_wack %b strip_hsc_rack %b ",
+                  "strip_mutex_g1 %b strip_mutex_g2 %b"},
+                 number, challenge, strip_c2, strip_hsc_wack, strip_hsc_rack, strip_mutex_g1, strip_mutex_g2);
     endtask
 
     initial begin
