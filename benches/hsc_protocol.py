@@ -2,17 +2,13 @@
 # hsc_protocol.py : ump_hsc_1 request orders and keeper restores
 # ---------------------------------------------------------------
 
-import argparse
-import os
-import re
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice
+from benches import command, spice
 from benches.spice import SpiceError
 from umpirecells import protocol
 from umpirecells.characterise import LOADS_PF
@@ -442,20 +438,8 @@ def judge(plan, figures, vdd):
 # one run
 # ---------------------------------------------------------------
 
-def header_vdd(header):
-    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", Path(header).read_text())
-    if len(found) != 1:
-        raise BenchError(f"{header} sets vdd {len(found)} times, not once")
-    return float(found[0])
-
-
 def run(header, netlist, vdd, folder, corner="by_hand", order_list=None):
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
-    if abs(header_vdd(header) - vdd) > 1e-6:
-        raise BenchError(f"{header.name} sets vdd {header_vdd(header):g}, the run asks for {vdd:g}")
+    header, netlist = command.inputs(header, netlist, vdd, BenchError)
     plan = plan_of(vdd, order_list)
     text, wanted = deck(plan, vdd, header, netlist, corner)
     figures = spice.run("hsc_protocol.sp", folder, wanted, text=text)
@@ -490,29 +474,8 @@ def report(result, corner, seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.hsc_protocol",
-                                     description=f"{CELL} through every legal request order, and each held node restored.")
-    parser.add_argument("--header",  default=os.environ.get("SIGNOFF_HEADER"),  help="models, temperature, .param vdd")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"netlist holding {CELL}")
-    parser.add_argument("--vdd",     default=os.environ.get("SIGNOFF_VDD"),     type=float)
-    parser.add_argument("--corner",  default=os.environ.get("SIGNOFF_CORNER", "by_hand"))
-    parser.add_argument("--dir",     default=os.environ.get("SIGNOFF_DIR"),     type=Path, help="folder of the run")
-    args = parser.parse_args(argv)
-
-    missing = [name for name in ("header", "netlist", "vdd") if getattr(args, name) is None]
-    if missing:
-        print(f"hsc_protocol: no {', '.join(missing)} (give --{missing[0]} or run under signoff)", file=sys.stderr)
-        return 2
-    folder = (args.dir or FOLDER / args.corner) / "hsc_protocol"
-
-    started = time.monotonic()
-    try:
-        result = run(args.header, args.netlist, args.vdd, folder, args.corner)
-    except (BenchError, SpiceError, ProtocolError) as error:
-        print(f"hsc_protocol: {error}", file=sys.stderr)
-        return 1
-    print(report(result, args.corner, time.monotonic() - started))
-    return 0
+    return command.main("hsc_protocol", f"{CELL} through every legal request order, and each held node restored.",
+                        CELL, run, report, (BenchError, SpiceError, ProtocolError), FOLDER, argv)
 
 
 if __name__ == "__main__":

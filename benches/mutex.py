@@ -2,18 +2,14 @@
 # mutex.py : ump_mutex_1 request races and metastability
 # ---------------------------------------------------------------
 
-import argparse
 import math
-import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import hsc_protocol
-from benches import spice
+from benches import command, spice
 from benches.spice import SpiceError
 
 CELL      = "ump_mutex_1"
@@ -323,12 +319,7 @@ def kit_cells():
 
 
 def run(header, netlist, vdd, folder, corner="by_hand"):
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
-    if abs(hsc_protocol.header_vdd(header) - vdd) > 1e-6:
-        raise BenchError(f"{header.name} sets vdd {hsc_protocol.header_vdd(header):g}, the run asks for {vdd:g}")
+    header, netlist = command.inputs(header, netlist, vdd, BenchError)
     plan = plan_of(vdd)
     text = deck(plan, vdd, header, netlist, kit_cells(), corner)
     spice.run("mutex.sp", folder, [], text=text)
@@ -380,29 +371,8 @@ def report(result, corner, seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.mutex",
-                                     description=f"{CELL} through request races down to a tie.")
-    parser.add_argument("--header",  default=os.environ.get("SIGNOFF_HEADER"),  help="models, temperature, .param vdd")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"netlist holding {CELL}")
-    parser.add_argument("--vdd",     default=os.environ.get("SIGNOFF_VDD"),     type=float)
-    parser.add_argument("--corner",  default=os.environ.get("SIGNOFF_CORNER", "by_hand"))
-    parser.add_argument("--dir",     default=os.environ.get("SIGNOFF_DIR"),     type=Path, help="folder of the run")
-    args = parser.parse_args(argv)
-
-    missing = [name for name in ("header", "netlist", "vdd") if getattr(args, name) is None]
-    if missing:
-        print(f"mutex: no {', '.join(missing)} (give --{missing[0]} or run under signoff)", file=sys.stderr)
-        return 2
-    folder = (args.dir or FOLDER / args.corner) / "mutex"
-
-    started = time.monotonic()
-    try:
-        result = run(args.header, args.netlist, args.vdd, folder, args.corner)
-    except (BenchError, hsc_protocol.BenchError, SpiceError) as error:
-        print(f"mutex: {error}", file=sys.stderr)
-        return 1
-    print(report(result, args.corner, time.monotonic() - started))
-    return 0
+    return command.main("mutex", f"{CELL} through request races down to a tie.", CELL, run, report,
+                        (BenchError, SpiceError), FOLDER, argv)
 
 
 if __name__ == "__main__":

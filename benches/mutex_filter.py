@@ -2,19 +2,13 @@
 # mutex_filter.py : ump_mutex_1 filter margin over the latch split
 # ---------------------------------------------------------------
 
-import argparse
-import os
-import re
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice
-from benches import hsc_protocol
-from benches.hsc_protocol import header_vdd
+from benches import command, spice
 from benches.spice import SpiceError
 
 CELL    = "ump_mutex_1"
@@ -188,12 +182,7 @@ def judge(figures, vdd):
 
 
 def run(header, netlist, vdd, folder, corner="by_hand"):
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
-    if abs(header_vdd(header) - vdd) > 1e-6:
-        raise BenchError(f"{header.name} sets vdd {header_vdd(header):g}, the run asks for {vdd:g}")
+    header, netlist = command.inputs(header, netlist, vdd, BenchError)
 
     cell_text, ports = exposed(netlist)
     text, wanted = balance_deck(header, cell_text, ports, vdd, corner)
@@ -221,29 +210,8 @@ def report(result, corner, seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.mutex_filter",
-                                     description=f"{CELL} filter margin at the corner's supply and at {LOW_VDD:g} V.")
-    parser.add_argument("--header",  default=os.environ.get("SIGNOFF_HEADER"),  help="models, temperature, .param vdd")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"netlist holding {CELL}")
-    parser.add_argument("--vdd",     default=os.environ.get("SIGNOFF_VDD"),     type=float)
-    parser.add_argument("--corner",  default=os.environ.get("SIGNOFF_CORNER", "by_hand"))
-    parser.add_argument("--dir",     default=os.environ.get("SIGNOFF_DIR"),     type=Path, help="folder of the run")
-    args = parser.parse_args(argv)
-
-    missing = [name for name in ("header", "netlist", "vdd") if getattr(args, name) is None]
-    if missing:
-        print(f"mutex_filter: no {', '.join(missing)} (give --{missing[0]} or run under signoff)", file=sys.stderr)
-        return 2
-    folder = (args.dir or FOLDER / args.corner) / "mutex_filter"
-
-    started = time.monotonic()
-    try:
-        result = run(args.header, args.netlist, args.vdd, folder, args.corner)
-    except (BenchError, hsc_protocol.BenchError, SpiceError) as error:
-        print(f"mutex_filter: {error}", file=sys.stderr)
-        return 1
-    print(report(result, args.corner, time.monotonic() - started))
-    return 0
+    return command.main("mutex_filter", f"{CELL} filter margin at the corner's supply and at {LOW_VDD:g} V.",
+                        CELL, run, report, (BenchError, SpiceError), FOLDER, argv)
 
 
 if __name__ == "__main__":

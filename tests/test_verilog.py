@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,10 +13,10 @@ ROOT      = Path(__file__).resolve().parent.parent
 SMALL     = ROOT / "tests" / "cases" / "liberty" / "c2_small.lib"
 BOTH      = ROOT / "tests" / "cases" / "liberty" / "c2_both_edges.lib"
 BENCH     = ROOT / "tests" / "fixtures" / "ump_c2_1_tb.v"
-TYPICAL   = ROOT / "build" / "lib" / "tt_025C_1v80" / "umpirecells__tt_025C_1v80.lib"
 COMMITTED = ROOT / "verilog" / "ump_c2_1.v"
 
 sys.path.insert(0, str(ROOT))
+import verilog_steps as steps
 from umpirecells import libread, verilog
 from umpirecells.verilog import VerilogError
 
@@ -58,20 +57,7 @@ def swap_first_arcs(text):
 
 
 def simulate(tmp_path, model, specify=True):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog and vvp are needed for the model bench")
-    binary  = tmp_path / "bench.vvp"
-    options = ["-gspecify"] if specify else []
-    build   = subprocess.run(["iverilog", "-g2012", *options, "-o", str(binary), str(BENCH), str(model)],
-                             capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-
-
-def typical():
-    if not TYPICAL.is_file():
-        pytest.fail(f"no {TYPICAL.relative_to(ROOT)}, run make lib")
-    return TYPICAL
+    return steps.simulate(tmp_path, BENCH, model, specify)
 
 
 # ---------------------------------------------------------------
@@ -239,7 +225,7 @@ def test_bench_catches_a_wrong_model(tmp_path, old, new):
 # ---------------------------------------------------------------
 
 def test_committed_model_is_rebuilt(tmp_path):
-    run, out = generate(tmp_path, lib=typical())
+    run, out = generate(tmp_path, lib=steps.typical())
 
     assert run.returncode == 0, run.stderr
     assert COMMITTED.is_file(), "no verilog/ump_c2_1.v, copy build/verilog/ump_c2_1.v there"
@@ -248,7 +234,7 @@ def test_committed_model_is_rebuilt(tmp_path):
 
 def test_typical_delays_within_tables(tmp_path):
     # signoff's liberty check wants each specify delay inside its tables
-    library = libread.read_liberty(typical())
+    library = libread.read_liberty(steps.typical())
     found   = paths(COMMITTED.read_text())
     assert set(found) == {("A", "Y"), ("B", "Y")}
 
@@ -262,7 +248,7 @@ def test_typical_delays_within_tables(tmp_path):
 
 def test_typical_model_in_icarus(tmp_path):
     sim = simulate(tmp_path, COMMITTED)
-    library = libread.read_liberty(typical())
+    library = libread.read_liberty(steps.typical())
 
     assert sim.returncode == 0, sim.stdout + sim.stderr
     assert "tb: pass" in sim.stdout

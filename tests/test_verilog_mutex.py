@@ -3,18 +3,16 @@
 # ---------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT      = Path(__file__).resolve().parent.parent
-TYPICAL   = ROOT / "build" / "lib" / "tt_025C_1v80" / "umpirecells__tt_025C_1v80.lib"
 COMMITTED = ROOT / "verilog" / "ump_mutex_1.v"
 
 sys.path.insert(0, str(ROOT))
+import verilog_steps as steps
 from umpirecells import libread, verilog
 
 # every edge waits this long (ns), longer than any path delay
@@ -72,27 +70,13 @@ def bench(moves=MOVES):
 
 
 def simulate(tmp_path, model, moves=MOVES):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog and vvp are needed for the model bench")
-    source = tmp_path / "tb.v"
-    source.write_text(bench(moves))
-    binary = tmp_path / "tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(binary), str(source), str(model)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-
-
-def typical():
-    if not TYPICAL.is_file():
-        pytest.fail(f"no {TYPICAL.relative_to(ROOT)}, run make lib")
-    return TYPICAL
+    return steps.simulate(tmp_path, bench(moves), model)
 
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
     out = tmp_path_factory.mktemp("model") / "ump_mutex_1.v"
-    verilog.build("ump_mutex_1", typical(), out)
+    verilog.build("ump_mutex_1", steps.typical(), out)
     return out
 
 
@@ -134,7 +118,7 @@ def test_committed_model_is_rebuilt(model):
 
 
 def test_hand_over_paths_take_their_rise(model):
-    library = libread.read_liberty(typical())
+    library = libread.read_liberty(steps.typical())
     found = dict(((related, output), (float(rise), float(fall))) for related, output, rise, fall in
                  re.findall(r"\((\w+) => (\w+)\)\s*= \(([\d.]+), ([\d.]+)\);", model.read_text()))
     assert set(found) == {("R1", "G1"), ("R2", "G1"), ("R2", "G2"), ("R1", "G2")}
