@@ -1,6 +1,6 @@
 # ident_block
 
-ident_block is the self-timed identity and entropy block that proves the library in a routed design. Stage 1's handshake controller clocks a 16-bit LFSR challenge register and launches a race through eight ump_pufsw_1 stages into ump_mutex_1. Stage 2 joins its matched delay with the mutex's decision in ump_c2_1, fires and captures the response. A five-stage self-timed ring is sampled by a kit flop, and every row cell with no functional place sits in a test strip. The first version, which replaces stage 1 by a clock port, is built in the issue that routes the block. Its test strip holds ump_c2_1 on challenge bits 3 and 9 and ump_hsc_1 with WREQ on bit 5 and RREQ on bit 12, and each strip output is read by a kit flop (strip_c2, strip_hsc_wack, strip_hsc_rack).
+ident_block is the self-timed identity and entropy block that proves the library in a routed design. Stage 1's handshake controller clocks a 16-bit LFSR challenge register and launches a race through eight ump_pufsw_1 stages into ump_mutex_1. Stage 2 joins its matched delay with the mutex's decision in ump_c2_1, fires and captures the response. A five-stage self-timed ring is sampled by a kit flop, and every row cell with no functional place sits in a test strip. The first version, which replaces stage 1 by a clock port, is built in the issue that routes the block. Its test strip holds ump_c2_1 on challenge bits 3 and 9, ump_hsc_1 with WREQ on bit 5 and RREQ on bit 12, and ump_mutex_1 with R1 on bit 7 and R2 on bit 14, and each strip output is read by a kit flop (strip_c2, strip_hsc_wack, strip_hsc_rack, strip_mutex_g1, strip_mutex_g2). Both mutex requests rise in the same clock cycle now and then, a tie that the mutex resolves in unbounded time, so the strip model and the Verilog model leave both grants unknown until a request falls.
 
 ## 1. Launch delay
 
