@@ -428,11 +428,26 @@ def compare_values(path):
     found = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
+            # a field too many lands under None, one too few reads None
+            if None in row or None in row.values():
+                raise DatasheetError(f"datasheet: {path} has an unreadable row {row}")
             try:
                 found[row["row"], row["where"]] = float(row["value"])
             except (KeyError, TypeError, ValueError):
                 raise DatasheetError(f"datasheet: {path} has an unreadable row {row}") from None
     return found
+
+
+def merged_values(paths):
+    """The figures of several bench value files, each row and corner from one file only."""
+    values = {}
+    for path in paths:
+        found = compare_values(path)
+        twice = sorted(f"{row} at {where}" for row, where in set(found) & set(values))
+        if twice:
+            raise DatasheetError(f"datasheet: {path} repeats {', '.join(twice)}")
+        values.update(found)
+    return values
 
 
 def thresholds(libraries):
@@ -1066,14 +1081,7 @@ def main(argv=None):
             if not Path(path).is_file():
                 raise DatasheetError(f"datasheet: no Liberty {path}")
             libraries[corner] = read_liberty(path)
-        values = {}
-        for path in args.compare:
-            found = compare_values(path)
-            twice = sorted(f"{row} at {where}" for row, where in set(found) & set(values))
-            if twice:
-                raise DatasheetError(f"datasheet: {path} repeats {', '.join(twice)}")
-            values.update(found)
-        text, figures = page(args.cell, args.run, libraries, values, args.lef,
+        text, figures = page(args.cell, args.run, libraries, merged_values(args.compare), args.lef,
                              args.picture, args.cdl, args.bench, args.kit_lib)
     except (DatasheetError, LibertyReadError, protocol.ProtocolError) as error:
         print(error, file=sys.stderr)
