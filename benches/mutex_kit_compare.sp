@@ -79,9 +79,11 @@ Cg2_kit G2_KIT 0 {load}
 .meas tran mx_blocked  max v(G1_MX)  from={r1_up_2} to={r2_down}
 .meas tran kit_blocked max v(G1_KIT) from={r1_up_2} to={r2_down}
 
-* the lower grant through the tie
-.meas tran mx_tie  max par('min(v(G1_MX), v(G2_MX))')   from={tie_up} to={tie_down}
-.meas tran kit_tie max par('min(v(G1_KIT), v(G2_KIT))') from={tie_up} to={tie_down}
+* the lower grant through the hand-over and through the tie
+.meas tran mx_pass  max par('min(v(G1_MX), v(G2_MX))')   from={r2_down} to={r1_down_2}
+.meas tran kit_pass max par('min(v(G1_KIT), v(G2_KIT))') from={r2_down} to={r1_down_2}
+.meas tran mx_tie   max par('min(v(G1_MX), v(G2_MX))')   from={tie_up} to={tie_down}
+.meas tran kit_tie  max par('min(v(G1_KIT), v(G2_KIT))') from={tie_up} to={tie_down}
 
 * supply charge of the grant and release windows and their quiet twins
 .meas tran mx_q_up         integ par('-i(Vpwr_mx) - i(Vpb_mx)')   from={r1_up_1}           to={r1_up_1 + window}
@@ -112,6 +114,8 @@ Cg2_kit G2_KIT 0 {load}
 .meas tran kit_leakage_pw   param='vdd * kit_idle * 1e12'
 .meas tran mx_blocked_pct   param='mx_blocked / vdd * 100'
 .meas tran kit_blocked_pct  param='kit_blocked / vdd * 100'
+.meas tran mx_pass_pct      param='mx_pass / vdd * 100'
+.meas tran kit_pass_pct     param='kit_pass / vdd * 100'
 .meas tran mx_tie_pct       param='mx_tie / vdd * 100'
 .meas tran kit_tie_pct      param='kit_tie / vdd * 100'
 

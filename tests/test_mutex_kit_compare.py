@@ -36,7 +36,7 @@ IDLE_STATE = "!R1&!R2&!G1&!G2"
 LEAKAGE_UNIT = {"1nW": 1e-9, "1pW": 1e-12, "1uW": 1e-6}
 
 FIGURES = [f"{who}_{name}" for who in WHO for name in (
-    "grant_ps", "release_ps", "handover_ps", "energy_fj", "leakage_pw", "blocked_pct", "tie_pct")]
+    "grant_ps", "release_ps", "handover_ps", "energy_fj", "leakage_pw", "blocked_pct", "pass_pct", "tie_pct")]
 
 
 @pytest.fixture(autouse=True)
@@ -122,13 +122,13 @@ def test_leakage_is_vdd_times_idle_current(who):
 
 
 @pytest.mark.parametrize("who", WHO)
-@pytest.mark.parametrize("level", ["blocked", "tie"])
+@pytest.mark.parametrize("level", ["blocked", "pass", "tie"])
 def test_level_in_percent_of_vdd(who, level):
     value = evaluate(f"level_{who}_{level}", {f"{who}_{level}": 0.27}, f"{who}_{level}_pct")
     assert value == pytest.approx(15.0, rel=1e-5)
 
 
-@pytest.mark.parametrize("level", ["blocked", "tie"])
+@pytest.mark.parametrize("level", ["blocked", "pass", "tie"])
 @pytest.mark.parametrize("share, past", [(0.099, False), (0.101, True)])
 def test_bounded_rows_just_inside_and_just_past(level, share, past):
     figure, limit = bound(f"mutex_{level}_pct")
@@ -285,6 +285,7 @@ def test_kit_latch_passes_the_tie_the_cell_holds(extracted_run):
     assert extracted_run["kit_tie_pct"] > limit
     assert extracted_run["mx_tie_pct"] < limit
     assert extracted_run["mx_blocked_pct"] < bound("mutex_blocked_pct")[1]
+    assert extracted_run["mx_pass_pct"] < bound("mutex_pass_pct")[1]
 
 
 def test_delays_fall_inside_the_edge_window(extracted_run):

@@ -36,7 +36,7 @@ DEVICES = [
 
     # G1b = !F1
     ("MN3",  "G1b",  "F1",   "VGND", "VNB", NFET, 0.42, 0.15),
-    ("MP3",  "G1b",  "F1",   "VPWR", "VPB", PFET, 0.42, 0.15),
+    ("MP3",  "G1b",  "F1",   "VPWR", "VPB", PFET, 0.64, 0.15),
 
     # G1, drive 1
     ("MN4",  "G1",   "G1b",  "VGND", "VNB", NFET, 0.65, 0.15),
@@ -54,7 +54,7 @@ DEVICES = [
 
     # G2b = !F2
     ("MN8",  "G2b",  "F2",   "VGND", "VNB", NFET, 0.42, 0.15),
-    ("MP8",  "G2b",  "F2",   "VPWR", "VPB", PFET, 0.42, 0.15),
+    ("MP8",  "G2b",  "F2",   "VPWR", "VPB", PFET, 0.64, 0.15),
 
     # G2, drive 1
     ("MN9",  "G2",   "G2b",  "VGND", "VNB", NFET, 0.65, 0.15),

@@ -50,7 +50,7 @@ class ump_mutex_1:
 
     # G1b = !F1
     MN3  = nfet(0.42)(d=G1b,  g=F1,   s=VGND, b=VNB)
-    MP3  = pfet(0.42)(d=G1b,  g=F1,   s=VPWR, b=VPB)
+    MP3  = pfet(0.64)(d=G1b,  g=F1,   s=VPWR, b=VPB)
 
     # G1, drive 1
     MN4  = nfet(0.65)(d=G1,   g=G1b,  s=VGND, b=VNB)
@@ -68,7 +68,7 @@ class ump_mutex_1:
 
     # G2b = !F2
     MN8  = nfet(0.42)(d=G2b,  g=F2,   s=VGND, b=VNB)
-    MP8  = pfet(0.42)(d=G2b,  g=F2,   s=VPWR, b=VPB)
+    MP8  = pfet(0.64)(d=G2b,  g=F2,   s=VPWR, b=VPB)
 
     # G2, drive 1
     MN9  = nfet(0.65)(d=G2,   g=G2b,  s=VGND, b=VNB)
