@@ -29,8 +29,10 @@ FIGURE_TABLES = {
         ("Separations unresolved",                    "mutex_unresolved", "-",  0),
     ],
     "tie": [
-        ("ump_mutex_1, lower grant through a tie (%)",     "mutex_tie_pct",    "%", 2),
-        ("kit NAND latch, lower grant through a tie (%)",  "kitmutex_tie_pct", "%", 2),
+        ("ump_mutex_1, lower grant through a tie (%)",           "mutex_tie_pct",     "%", 2),
+        ("kit NAND latch, lower grant through a tie (%)",        "kitmutex_tie_pct",  "%", 2),
+        ("ump_mutex_1, lower grant through a hand-over (%)",     "mutex_pass_pct",    "%", 2),
+        ("kit NAND latch, lower grant through a hand-over (%)",  "kitmutex_pass_pct", "%", 2),
     ],
     "filter": [
         ("Latch split raising a grant, corner supply (%)", "mutex_filter_split",     "%", 1),
@@ -59,7 +61,7 @@ simulated time as unresolved, never as a decision. Levels are given as a share o
 
 At an exact tie the kit NAND latch drives both grants to a middle level at once, while the filters of \
 ump_mutex_1 hold both grants low until the latch has resolved. The table below gives the higher level of the \
-lower grant through the tie, in the comparison bench.
+lower grant through the tie and through a hand-over from G2 to G1, in the comparison bench.
 
 {table[tie]}"""
 
