@@ -1,6 +1,6 @@
 # ump_c2_1 : Two-input Muller C-element
 
-ump_c2_1 is a static two-input Muller C-element. Its output Y rises once both inputs A and B are high, falls once both are low, and holds while they differ. The state is kept by a complementary majority gate whose third input is the output itself, so the cell has no ratioed keeper and holds at any supply. Every figure on this page was made by run datasheet@3b53a46 from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench kit_compare (summary and list of figures in doc/runs/datasheet@3b53a46.md).
+ump_c2_1 is a static two-input Muller C-element. Its output Y rises once both inputs A and B are high, falls once both are low, and holds while they differ. The state is kept by a complementary majority gate whose third input is the output itself, so the cell has no ratioed keeper and holds at any supply. Every figure on this page was made by run datasheet@05cd33d from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench kit_compare (summary and list of figures in doc/runs/datasheet@05cd33d.md).
 
 ## 1. Function
 

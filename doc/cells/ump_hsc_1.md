@@ -1,6 +1,6 @@
 # ump_hsc_1 : Handshake controller
 
-ump_hsc_1 is the handshake controller (HSC) of the four-phase bundled-data pipeline described in "Performance Evaluation of Low-Power Handshake Protocol for Bundled-Data Asynchronous Circuits" (Shimizu and Abe), sections 2 and 3.1. It fires when WREQ and RREQ are both high and neither keeper is set, which raises WACK and lowers RACK. WACK falls as soon as WREQ falls, and RACK rises as soon as RREQ falls, without waiting for the other side. The write keeper holds WACK high and the read keeper holds RACK low, so a second write or read is refused until its own side has returned to zero. Every stored node is static, restored by complementary feedback rather than held on charge or by a ratioed keeper. Every figure on this page was made by run datasheet@3b53a46 from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench hsc_kit_compare (summary and list of figures in doc/runs/datasheet@3b53a46.md).
+ump_hsc_1 is the handshake controller (HSC) of the four-phase bundled-data pipeline described in "Performance Evaluation of Low-Power Handshake Protocol for Bundled-Data Asynchronous Circuits" (Shimizu and Abe), sections 2 and 3.1. It fires when WREQ and RREQ are both high and neither keeper is set, which raises WACK and lowers RACK. WACK falls as soon as WREQ falls, and RACK rises as soon as RREQ falls, without waiting for the other side. The write keeper holds WACK high and the read keeper holds RACK low, so a second write or read is refused until its own side has returned to zero. Every stored node is static, restored by complementary feedback rather than held on charge or by a ratioed keeper. Every figure on this page was made by run datasheet@05cd33d from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench hsc_kit_compare (summary and list of figures in doc/runs/datasheet@05cd33d.md).
 
 ## 1. Function and Protocol
 

@@ -1,6 +1,6 @@
 # ump_mutex_1 : Request/grant mutex
 
-ump_mutex_1 is a two-way mutual exclusion element. Each of its two clients raises its request (R1 or R2) and waits for its grant (G1 or G2), and at most one grant is high at any time. A grant follows its own request while the other grant is low, and both grants hold while both requests are high, so the first request to arrive keeps the grant until it is withdrawn. The cell decides every response of the block's arbiter PUF, so it must give exactly one clean grant for any separation of the two requests, an exact tie included. Every figure on this page was made by run datasheet@3b53a46 from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench mutex_kit_compare (summary and list of figures in doc/runs/datasheet@3b53a46.md).
+ump_mutex_1 is a two-way mutual exclusion element. Each of its two clients raises its request (R1 or R2) and waits for its grant (G1 or G2), and at most one grant is high at any time. A grant follows its own request while the other grant is low, and both grants hold while both requests are high, so the first request to arrive keeps the grant until it is withdrawn. The cell decides every response of the block's arbiter PUF, so it must give exactly one clean grant for any separation of the two requests, an exact tie included. Every figure on this page was made by run datasheet@05cd33d from the CDL, LEF and Liberty files of the cell, the kit's typical Liberty file and the bench mutex_kit_compare (summary and list of figures in doc/runs/datasheet@05cd33d.md).
 
 ## 1. Function
 
@@ -28,7 +28,7 @@ The input capacitances below are the charge drawn over the swing, from the Liber
 
 ## 3. Layout
 
-The cell is double height on the unithddbl site, 9 sites wide (4.14 by 5.44 um, 22.522 um2), with pins on li1 and no taps. It holds 20 transistors: 10 nfet_01v8 with W = 0.42 or 0.65 um and 10 pfet_01v8_hvt with W = 0.42, 0.64 or 1.00 um, all with L = 0.15 um.
+The cell is double height on the unithddbl site, 9 sites wide (4.14 by 5.44 um, 22.522 um2), with pins on li1 and no taps. It holds 20 transistors: 10 nfet_01v8 with W = 0.42 or 0.65 um and 10 pfet_01v8_hvt with W = 0.64 or 1.00 um, all with L = 0.15 um.
 
 ![ump_mutex_1 layout](ump_mutex_1.png)
 
@@ -38,12 +38,12 @@ The delays and output slews below are taken from the Liberty tables at 122.3 ps 
 
 | Arc | When | Edge | tt delay (ps) | tt slew (ps) | ss delay (ps) | ss slew (ps) |
 |-----|------|------|---------------|--------------|---------------|--------------|
-| R1 to G1 | !R2 | rise | 303.8 | 111.3 | 470.1 | 155.1 |
-| R1 to G1 | G1 | fall | 328.2 | 61.4 | 499.1 | 95.7 |
-| R2 to G1 | R1&G2 | rise | 422.3 | 111.3 | 627.3 | 155.1 |
-| R2 to G2 | !R1 | rise | 303.8 | 111.4 | 470.1 | 155.2 |
-| R2 to G2 | G2 | fall | 328.2 | 61.4 | 499.1 | 95.7 |
-| R1 to G2 | R2&G1 | rise | 422.3 | 111.4 | 627.3 | 155.2 |
+| R1 to G1 | !R2 | rise | 311.0 | 111.4 | 481.9 | 155.2 |
+| R1 to G1 | G1 | fall | 295.5 | 54.6 | 431.4 | 83.3 |
+| R2 to G1 | R1&G2 | rise | 429.4 | 111.3 | 638.8 | 155.2 |
+| R2 to G2 | !R1 | rise | 311.0 | 111.4 | 481.8 | 155.2 |
+| R2 to G2 | G2 | fall | 295.4 | 54.6 | 431.4 | 83.3 |
+| R1 to G2 | R2&G1 | rise | 429.4 | 111.3 | 638.8 | 155.2 |
 
 ## 5. Leakage
 
@@ -51,8 +51,8 @@ The leakage below spans the 5 stable states listed in the Liberty files.
 
 | Corner | Least (pW) | Mean (pW) | Greatest (pW) |
 |--------|------------|-----------|---------------|
-| tt_025C_1v80 | 11.04 | 16.43 | 17.87 |
-| ss_100C_1v60 | 30.75 | 32.52 | 33.86 |
+| tt_025C_1v80 | 11.04 | 15.25 | 16.40 |
+| ss_100C_1v60 | 31.27 | 32.93 | 34.38 |
 
 ## 6. Decision and Metastability
 
@@ -60,19 +60,21 @@ A tie is resolved in unbounded time. The time that the latch takes to leave its 
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |--------|--------------|--------------|
-| Resolution time constant (ps) | 55.0 | 119.6 |
+| Resolution time constant (ps) | 55.0 | 119.7 |
 | Losing grant while the other is high (%) | 0.05 | 0.13 |
 | Largest excursion of a low grant (%) | 0.14 | 0.15 |
 | Separations resolved | 9 | 9 |
 | Separations in the fit | 6 | 6 |
 | Separations unresolved | 0 | 0 |
 
-At an exact tie the kit NAND latch drives both grants to a middle level at once, while the filters of ump_mutex_1 hold both grants low until the latch has resolved. The table below gives the higher level of the lower grant through the tie, in the comparison bench.
+At an exact tie the kit NAND latch drives both grants to a middle level at once, while the filters of ump_mutex_1 hold both grants low until the latch has resolved. The table below gives the higher level of the lower grant through the tie and through a hand-over from G2 to G1, in the comparison bench.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |--------|--------------|--------------|
 | ump_mutex_1, lower grant through a tie (%) | 0.01 | 0.01 |
-| kit NAND latch, lower grant through a tie (%) | 36.61 | 33.65 |
+| kit NAND latch, lower grant through a tie (%) | 37.20 | 33.80 |
+| ump_mutex_1, lower grant through a hand-over (%) | 0.36 | 0.31 |
+| kit NAND latch, lower grant through a hand-over (%) | 2.96 | 2.29 |
 
 ## 7. Sizing
 
@@ -85,7 +87,7 @@ The latch devices take the widths of the kit's two-input NAND, which set the res
 | Stage | Drives | nfet W (um) | pfet W (um) | Reason |
 |-------|--------|-------------|-------------|--------|
 | Latch and filters | L1, L2, F1, F2 | 0.42 (L1, L2), 0.65 (L2, R1, L1, R2) | 0.64 (L1, L2), 1.00 (L2, R1, L1, R2) | the kit NAND's widths in the latch, for the resolution time constant, and small filters to keep the latch light |
-| First inverters | G1b, G2b | 0.42 | 0.42 | the filter nodes' load only |
+| First inverters | G1b, G2b | 0.42 | 0.64 | a pfet as wide as the filter's, so that in a hand-over at the lowest supply a grant falls before the other rises |
 | Output inverters | G1, G2 | 0.65 | 1.00 | the drive of the kit's sky130_fd_sc_hd__inv_1 |
 
 The widths are read from the committed CDL. Where a stage has more than one width, each is followed by the gates of its devices.
@@ -96,8 +98,8 @@ The filter is sized so that no grant rises while the latch is near its balanced 
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |--------|--------------|--------------|
-| Latch split raising a grant, corner supply (%) | 36.8 | 35.0 |
-| Latch split raising a grant, lowest supply (%) | 38.6 | 30.5 |
+| Latch split raising a grant, corner supply (%) | 36.9 | 35.1 |
+| Latch split raising a grant, lowest supply (%) | 39.1 | 31.5 |
 | Highest grant with the latch balanced (%) | 0.000 | 0.000 |
 
 ## 9. Comparison with the Kit NAND Latch
@@ -114,14 +116,14 @@ Both were simulated side by side in one deck (bench mutex_kit_compare of signoff
 | Figure | Corner | ump_mutex_1 | kit NAND latch | Ratio |
 |--------|--------|-------------|----------------|-------|
 | Area (um2) | all | 22.522 | 15.014 | 1.50 |
-| Grant, R1 to G1 with R2 low (ps) | tt_025C_1v80 | 274.6 | 162.3 | 1.69 |
-| Grant, R1 to G1 with R2 low (ps) | ss_100C_1v60 | 429.4 | 237.6 | 1.81 |
-| Release, R1 to G1 fall (ps) | tt_025C_1v80 | 306.6 | 160.7 | 1.91 |
-| Release, R1 to G1 fall (ps) | ss_100C_1v60 | 465.6 | 215.9 | 2.16 |
-| Hand-over, R2 fall to G1 rise (ps) | tt_025C_1v80 | 392.8 | 259.6 | 1.51 |
-| Hand-over, R2 fall to G1 rise (ps) | ss_100C_1v60 | 586.5 | 372.5 | 1.57 |
-| Energy, grant and release (fJ) | tt_025C_1v80 | 69.2 | 43.9 | 1.57 |
-| Energy, grant and release (fJ) | ss_100C_1v60 | 55.6 | 35.3 | 1.57 |
+| Grant, R1 to G1 with R2 low (ps) | tt_025C_1v80 | 281.8 | 162.3 | 1.74 |
+| Grant, R1 to G1 with R2 low (ps) | ss_100C_1v60 | 441.1 | 237.6 | 1.86 |
+| Release, R1 to G1 fall (ps) | tt_025C_1v80 | 275.7 | 160.7 | 1.72 |
+| Release, R1 to G1 fall (ps) | ss_100C_1v60 | 401.4 | 215.9 | 1.86 |
+| Hand-over, R2 fall to G1 rise (ps) | tt_025C_1v80 | 399.9 | 259.6 | 1.54 |
+| Hand-over, R2 fall to G1 rise (ps) | ss_100C_1v60 | 597.9 | 372.5 | 1.61 |
+| Energy, grant and release (fJ) | tt_025C_1v80 | 70.5 | 43.9 | 1.60 |
+| Energy, grant and release (fJ) | ss_100C_1v60 | 56.7 | 35.3 | 1.60 |
 | Leakage, both requests low (pW) | tt_025C_1v80 | 11.0 | 5.8 | 1.89 |
 | Leakage, both requests low (pW) | ss_100C_1v60 | 33.4 | 20.7 | 1.61 |
 
