@@ -13,7 +13,7 @@ COMMITTED = ROOT / "verilog" / "ump_hsc_1.v"
 
 sys.path.insert(0, str(ROOT))
 import verilog_steps as steps
-from umpirecells import libread, protocol, verilog
+from umpirecells import libread, protocol
 
 # every edge waits this long (ns), longer than any path delay
 STEP_NS = 5
@@ -62,9 +62,7 @@ def simulate(tmp_path, model, order_list=None):
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
-    out = tmp_path_factory.mktemp("model") / "ump_hsc_1.v"
-    verilog.build("ump_hsc_1", steps.typical(), out)
-    return out
+    return steps.built("ump_hsc_1", tmp_path_factory.mktemp("model"))
 
 
 # ---------------------------------------------------------------
@@ -86,11 +84,7 @@ def test_model_follows_every_order(tmp_path, model):
     ("assign WACK = w;", "assign WACK = r;"),
 ])
 def test_bench_catches_a_wrong_model(tmp_path, model, old, new):
-    text = model.read_text()
-    assert old in text
-    wrong = tmp_path / "wrong.v"
-    wrong.write_text(text.replace(old, new, 1))
-    sim = simulate(tmp_path, wrong)
+    sim = simulate(tmp_path, steps.mutated(tmp_path, model, old, new))
     assert "tb: pass" not in sim.stdout
     assert "tb: miss" in sim.stdout
 

@@ -4,12 +4,16 @@
 
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT    = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "build" / "lib" / "tt_025C_1v80" / "umpirecells__tt_025C_1v80.lib"
+
+sys.path.insert(0, str(ROOT))
+from umpirecells import verilog
 
 
 def simulate(tmp_path, bench, model, specify=True):
@@ -32,3 +36,19 @@ def typical():
     if not TYPICAL.is_file():
         pytest.fail(f"no {TYPICAL.relative_to(ROOT)}, run make lib")
     return TYPICAL
+
+
+def built(cell, folder):
+    """The cell's model, generated from the typical Liberty into folder."""
+    out = Path(folder) / f"{cell}.v"
+    verilog.build(cell, typical(), out)
+    return out
+
+
+def mutated(tmp_path, model, old, new):
+    """A copy of the model with one piece of its text replaced."""
+    text = model.read_text()
+    assert old in text
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text.replace(old, new, 1))
+    return wrong
