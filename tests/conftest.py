@@ -14,13 +14,8 @@ EXTRACTED = ROOT / "build" / "extracted" / "ump_mutex_1.spice"
 FOLDER    = ROOT / "build" / "tests" / "mutex_shared"
 
 sys.path.insert(0, str(ROOT))
-from benches import mutex, spice
-
-HEADER = """\
-.lib {models} tt
-.temp 25
-.param vdd={vdd}
-"""
+import bench_steps
+from benches import mutex
 
 
 @pytest.fixture(scope="session")
@@ -38,6 +33,5 @@ def mutex_tt():
         FOLDER.mkdir(parents=True, exist_ok=True)
         copy = FOLDER / EXTRACTED.name
         shutil.copyfile(EXTRACTED, copy)
-        header = FOLDER / "header.spice"
-        header.write_text(HEADER.format(models=spice.kit_root() / "libs.tech/combined/sky130.lib.spice", vdd=1.8))
+        header = bench_steps.write_header(FOLDER, 1.8)
         return copy, mutex.run(header, copy, 1.8, FOLDER / "bench", "tt_025C_1v80")

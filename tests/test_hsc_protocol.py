@@ -17,17 +17,12 @@ CELL   = "ump_hsc_1"
 VDD    = 1.8
 
 sys.path.insert(0, str(ROOT))
+import bench_steps
 from benches import hsc_protocol as bench
 from benches import spice
 from benches.hsc_protocol import BenchError
 from benches.spice import SpiceError
 from umpirecells import netlist, protocol
-
-HEADER = """\
-.lib {models} tt
-.temp 25
-.param vdd={vdd}
-"""
 
 # Stands in for ngspice: prints the log of a real run, edited.
 REPLAY = """\
@@ -56,10 +51,7 @@ def kit(monkeypatch):
 
 
 def write_header(folder, vdd=VDD):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(HEADER.format(models=spice.kit_root() / "libs.tech/combined/sky130.lib.spice", vdd=vdd))
-    return path
+    return bench_steps.write_header(folder, vdd)
 
 
 # ---------------------------------------------------------------

@@ -19,15 +19,10 @@ CELL      = "ump_mutex_1"
 VDD       = 1.8
 
 sys.path.insert(0, str(ROOT))
+import bench_steps
 from benches import mutex as bench
 from benches import spice
 from benches.mutex import BenchError
-
-HEADER = """\
-.lib {models} tt
-.temp 25
-.param vdd={vdd}
-"""
 
 # Stands in for ngspice: copies the waveforms of a real run, less one.
 REPLAY = """\
@@ -62,10 +57,7 @@ def kit(monkeypatch):
 
 
 def write_header(folder, vdd=VDD):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(HEADER.format(models=spice.kit_root() / "libs.tech/combined/sky130.lib.spice", vdd=vdd))
-    return path
+    return bench_steps.write_header(folder, vdd)
 
 
 def figures_of(text):

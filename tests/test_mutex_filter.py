@@ -15,15 +15,10 @@ CDL    = ROOT / "cdl" / "ump_mutex_1.cdl"
 VDD    = 1.8
 
 sys.path.insert(0, str(ROOT))
+import bench_steps
 from benches import mutex_filter as bench
 from benches import spice
 from benches.mutex_filter import BenchError
-
-HEADER = """\
-.lib {models} tt
-.temp 25
-.param vdd={vdd}
-"""
 
 CELL = """\
 .subckt ump_mutex_1 R1 R2 VGND VNB VPB VPWR G1 G2
@@ -42,10 +37,7 @@ def kit(monkeypatch):
 
 
 def write_header(folder, vdd=VDD):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(HEADER.format(models=spice.kit_root() / "libs.tech/combined/sky130.lib.spice", vdd=vdd))
-    return path
+    return bench_steps.write_header(folder, vdd)
 
 
 def write_cell(tmp_path, l1="L1", l2="L2", text=CELL):
