@@ -94,7 +94,7 @@ test exists yet.
      - Races end within a few picoseconds (sigma about 4 ps over 8 stages). With a resolution constant near 30 ps the median race adds about 70 ps to the mutex delay and 6% of races add over 140 ps, so a delay sized from the uncontended arc captures before the grant.
      - Stage 2 captures through ump_c2_1, the join of its matched delay and the decision of the mutex on G1 or G2 (plan, section 6).
      - The mutex bench sweeps separations from 10 ps to 0.01 ps at ss and fits tau against a hand estimate of C over gm. The block bench shows no capture before the decision.
-     - In part. The mutex bench runs separations of 10 to 0.01 ps in both orders and an exact tie at both corners on the extracted cell and fits tau to the separations of 1 ps and below, 55.0 ps at tt and 119.7 ps at ss (run datasheet@05cd33d). The test test_mutex_hand.py holds tau against C over gm of the latch node at tt, 34.46 ps from python -m benches.mutex_hand on the same extraction, which is 0.63 of the bench and inside the band 0.4 to 1.0 that a factor of 2 either way leaves. The measured tau is about twice the 30 ps the failing case assumed, so the added delay near a tie is about twice as long, which the join does not depend on. The block bench part waits for the routed handshake stages.
+     - In part. The mutex bench runs separations of 10 to 0.01 ps in both orders and an exact tie at both corners on the extracted cell and fits tau to the separations of 1 ps and below, 55.0 ps at tt and 119.7 ps at ss (run datasheet@05cd33d). The test test_mutex_hand.py holds the hand estimate of tau, C over gm of the latch node at tt, to a ratio of 0.4 to 1.0 of the bench on the same extraction, a band that a factor of 2 either way leaves. The measured tau is about twice the 30 ps the failing case assumed, so the added delay near a tie is about twice as long, which the join does not depend on. The block bench part waits for the routed handshake stages.
    * - DR-8
      - major
      - The stage 1 HSC drives 16 flop clock pins and their wire (40 to 50 fF). At ss the clock edge takes about 0.45 ns and the selects settle about 1.0 ns after it, while a delay sized from the LFSR XOR logic covers only 0.3 ns.
