@@ -115,7 +115,7 @@ def test_page(tmp_path, cdl):
     assert "at 122.3 ps input slew and 10 fF on each acknowledge" in text
     assert ("ump_hsc_1 loses to the kit controller in the write return at both corners and in the read "
             "return at ss_100C_1v60.") in text
-    assert "W and R must follow F within a gate delay" in text
+    assert "F clears only after both acknowledges have moved, each through its own load" in text
     assert "    W' = WREQ & (W | F)" in text
 
 
@@ -317,8 +317,8 @@ def test_printed_numbers_pattern():
 
 @pytest.mark.parametrize("file, old, new, message", [
     ("description.md", "inner loads only", "inner loads of 10 fF only", "section Sizing prints 10"),
-    ("description.md", "A side that cycled faster", "A side that cycled 2 times faster",
-     "section Timing Assumption prints 2"),
+    ("description.md", "through a single kit gate", "through 1 kit gate",
+     "section Timing Assumption prints 1"),
     ("description.md", "sections 2 and 3.1.", "sections 2 and 3.1 at 1.8 V.", "opening prints 1.8"),
 ])
 def test_typed_number_in_copied_prose_fails(tmp_path, cdl, file, old, new, message):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------
-# test_mutex_low_supply.py : extracted mutex grants at 0.6 V
+# test_mutex_low_supply.py : extracted mutex grants at 0.6 V, nominal devices
 # ---------------------------------------------------------------
 
 import os

@@ -75,7 +75,7 @@ of its devices."""
 
 FILTER_TEXT = """\
 The filter is sized so that no grant rises while the latch is near its balanced state, at the corner's supply \
-and at the lowest supply that the block is run at. The bench mutex_filter of signoff/umpirecells.toml holds both \
+and at 0.6 V, the lowest supply that the block is run at. The bench mutex_filter of signoff/umpirecells.toml holds both \
 requests high, drives the two latch nodes apart symmetrically from the balanced point, and gives the split between \
 them, as a share of the supply, at which a grant first reaches the glitch limit of the specification. A larger \
 split is a wider margin. The same bench gives the highest grant level with the latch held exactly balanced.

@@ -35,7 +35,7 @@ The plan aimed at 6 sites for ump_c2_1. The cell is a static 12-transistor C-ele
 
 The reference paper gives its HSC an area of 5.25 NAND2 equivalents, which is 19.706 um2 with sky130_fd_sc_hd__nand2_1 (3.754 um2). ump_hsc_1 takes 2.16 times that, in 40 transistors, because every stored node is restored by static feedback and the acknowledges have the kit's drive 1. Against the kit-cell controller, simulated side by side as extracted layouts at 122.3 ps input slew and 10 fF on each acknowledge (bench hsc_kit_compare, same run), its ratios at the typical corner are 0.97 in area, 1.00 in the firing from WREQ, 1.13 in the firing from RREQ, 1.12 and 1.08 in the write and read returns, and 0.87 in energy per handshake. The cell first took 16 sites, with WACK carried in met1 to its keeper gate. The router then placed its own mcon on that pin over the cell's, so the cell was redrawn with every pin net in li1 and poly only, in 17 sites.
 
-ump_mutex_1 decides with two cross-coupled NAND gates and passes each grant through a metastability filter, so that no grant rises while the latch is balanced. Its upper row is the lower row turned by half a revolution about the cell centre, so the two sides have identical devices and wiring. The bench mutex runs request separations from 10 ps down to 0.01 ps in both orders and an exact tie on the extracted cell. Its resolution time constant is 55.0 ps at tt and 119.7 ps at ss, the losing grant stays below 0.14% of the supply and no grant that ends low rises above 0.16% (same run). Against the kit NAND latch, simulated side by side at 122.3 ps input slew and 5 fF on each grant (bench mutex_kit_compare), its ratios at the typical corner are 1.50 in area, 1.74 in the grant, 1.72 in the release, 1.54 in the hand-over, 1.60 in energy and 1.89 in leakage. The kit latch in turn drives both grants to 37.2% of the supply at an exact tie, where ump_mutex_1 holds both below 0.1%. The pfets of its first output inverters were first 0.42 um wide, and at 0.6 V and ss both grants then stood high together during a hand-over on the extracted cell. They are 0.64 um wide now, and tests/test_mutex_low_supply.py holds the lower grant through that hand-over within a tenth of the supply at tt and ss. In run datasheet@05cd33d the lower grant through a hand-over at the corners' own supplies is 0.36% at tt and 0.31% at ss (bench mutex_kit_compare). The cell was first drawn with L1's met1 beside the R1 pin, and the router found no access point on R1 in the routed block, so L1 was moved and a test now holds at least one access point on every signal pin of every committed LEF.
+ump_mutex_1 decides with two cross-coupled NAND gates and passes each grant through a metastability filter, so that no grant rises while the latch is balanced. Its upper row is the lower row turned by half a revolution about the cell centre, so the two sides have identical devices and wiring. The bench mutex runs request separations from 10 ps down to 0.01 ps in both orders and an exact tie on the extracted cell. Its resolution time constant is 55.0 ps at tt and 119.7 ps at ss, the losing grant stays below 0.14% of the supply and no grant that ends low rises above 0.16% (same run). Against the kit NAND latch, simulated side by side at 122.3 ps input slew and 5 fF on each grant (bench mutex_kit_compare), its ratios at the typical corner are 1.50 in area, 1.74 in the grant, 1.72 in the release, 1.54 in the hand-over, 1.60 in energy and 1.89 in leakage. The kit latch in turn drives both grants to 37.2% of the supply at an exact tie, where ump_mutex_1 holds both below 0.1%. The pfets of its first output inverters were first 0.42 um wide, and at 0.6 V and ss both grants then stood high together during a hand-over on the extracted cell. They are 0.64 um wide now, and with nominal devices tests/test_mutex_low_supply.py holds the lower grant through that hand-over within a tenth of the supply at tt and ss. With the kit's mismatch models, both grants can still stand high together through a hand-over at 0.6 V. In run datasheet@05cd33d the lower grant through a hand-over at the corners' own supplies is 0.36% at tt and 0.31% at ss (bench mutex_kit_compare). The cell was first drawn with L1's met1 beside the R1 pin, and the router found no access point on R1 in the routed block, so L1 was moved and a test now holds at least one access point on every signal pin of every committed LEF.
 
 ## 4. The routed block
 

@@ -35,7 +35,7 @@ Each keeper holds its node through devices of the other polarity from those that
 
 ## 4. Timing Assumption
 
-One relative-timing assumption remains from the protocol. W and R must follow F within a gate delay, which is faster than either side's four-phase loop, so the environment acts only on a settled HSC. A side that cycled faster than that could be acknowledged twice.
+One relative-timing assumption remains from the protocol. F clears only after both acknowledges have moved, each through its own load, so the environment must not raise a request again until the other side's acknowledge has moved and the cell has settled. A side that closes its loop through a single kit gate does not meet this and is acknowledged twice.
 
 ## 5. Schematic Runs
 

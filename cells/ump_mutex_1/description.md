@@ -19,5 +19,5 @@ The latch devices take the widths of the kit's two-input NAND, which set the res
 | Stage              | Drives         | Reason |
 |--------------------|----------------|--------|
 | Latch and filters  | L1, L2, F1, F2 | the kit NAND's widths in the latch, for the resolution time constant, and small filters to keep the latch light |
-| First inverters    | G1b, G2b       | a pfet as wide as the filter's, so that in a hand-over at the lowest supply a grant falls before the other rises |
+| First inverters    | G1b, G2b       | a pfet as wide as the filter's, so that with nominal devices a grant falls before the other rises in a hand-over at the lowest supply |
 | Output inverters   | G1, G2         | the drive of the kit's sky130_fd_sc_hd__inv_1 |

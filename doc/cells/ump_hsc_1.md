@@ -128,7 +128,7 @@ The widths are read from the committed CDL. Where a stage has more than one widt
 
 ## 7. Timing Assumption
 
-One relative-timing assumption remains from the protocol. W and R must follow F within a gate delay, which is faster than either side's four-phase loop, so the environment acts only on a settled HSC. A side that cycled faster than that could be acknowledged twice.
+One relative-timing assumption remains from the protocol. F clears only after both acknowledges have moved, each through its own load, so the environment must not raise a request again until the other side's acknowledge has moved and the cell has settled. A side that closes its loop through a single kit gate does not meet this and is acknowledged twice.
 
 ## 8. Comparison with the Kit Controller
 

@@ -87,14 +87,14 @@ The latch devices take the widths of the kit's two-input NAND, which set the res
 | Stage | Drives | nfet W (um) | pfet W (um) | Reason |
 |-------|--------|-------------|-------------|--------|
 | Latch and filters | L1, L2, F1, F2 | 0.42 (L1, L2), 0.65 (L2, R1, L1, R2) | 0.64 (L1, L2), 1.00 (L2, R1, L1, R2) | the kit NAND's widths in the latch, for the resolution time constant, and small filters to keep the latch light |
-| First inverters | G1b, G2b | 0.42 | 0.64 | a pfet as wide as the filter's, so that in a hand-over at the lowest supply a grant falls before the other rises |
+| First inverters | G1b, G2b | 0.42 | 0.64 | a pfet as wide as the filter's, so that with nominal devices a grant falls before the other rises in a hand-over at the lowest supply |
 | Output inverters | G1, G2 | 0.65 | 1.00 | the drive of the kit's sky130_fd_sc_hd__inv_1 |
 
 The widths are read from the committed CDL. Where a stage has more than one width, each is followed by the gates of its devices.
 
 ## 8. Filter Margin
 
-The filter is sized so that no grant rises while the latch is near its balanced state, at the corner's supply and at the lowest supply that the block is run at. The bench mutex_filter of signoff/umpirecells.toml holds both requests high, drives the two latch nodes apart symmetrically from the balanced point, and gives the split between them, as a share of the supply, at which a grant first reaches the glitch limit of the specification. A larger split is a wider margin. The same bench gives the highest grant level with the latch held exactly balanced.
+The filter is sized so that no grant rises while the latch is near its balanced state, at the corner's supply and at 0.6 V, the lowest supply that the block is run at. The bench mutex_filter of signoff/umpirecells.toml holds both requests high, drives the two latch nodes apart symmetrically from the balanced point, and gives the split between them, as a share of the supply, at which a grant first reaches the glitch limit of the specification. A larger split is a wider margin. The same bench gives the highest grant level with the latch held exactly balanced.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |--------|--------------|--------------|
